@@ -1,0 +1,67 @@
+Ricta modulator on transistors: supply ramp, start-up, 200-cycle window at 0.5 FS
+.include $ROOT/circuits/int1.sp
+.include $ROOT/circuits/int2.sp
+.include $ROOT/circuits/quantizer.sp
+.include $ROOT/circuits/ricta_sdm.sp
+
+.param tclk = 781.25n
+.param tramp = 10u
+* first CLK rise lands exactly at the end of the ramp
+.param tdclk = {tramp - 12*tclk}
+* TEST is held high for cycles 0 to 29, then the window starts at cycle 50
+.param ttest = {tramp + 30*tclk}
+
+* SUPPLIES AND REFERENCES
+* everything ramps with the supply over 10 us
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vddd vddd 0 pwl(0 0 {tramp} {vddd})
+vrefp refp_in 0 pwl(0 0 {tramp} 1.0)
+rrefp refp_in vrefp 100
+vrefn_src vrefn_in 0 pwl(0 0 {tramp} 0.2)
+rrefn vrefn_in vrefn 100
+vcm_src vcm_in 0 pwl(0 0 {tramp} 0.6)
+rcm vcm_in vcm 100
+vcmi_src vcmi_in 0 pwl(0 0 {tramp} 0.7)
+rcmi vcmi_in vcmi 100
+iib 0 ibias_src pwl(0 0 {tramp} 10u)
+rib ibias_src 0 10meg
+* ammeter oriented like a supply, negative while IBIAS flows into the pin
+vibias ibias ibias_src 0
+
+* INPUT, 0.5 FS DC
+vinp_src vinp_in 0 pwl(0 0 {tramp} 0.8)
+rinp vinp_in vinp 1k
+vinn_src vinn_in 0 pwl(0 0 {tramp} 0.4)
+rinn vinn_in vinn 1k
+
+* CLOCK AND TEST
+vclk clk_src 0 pulse(0 {vddd} {tdclk} 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_src clk 100
+vtest test_src 0 pwl(0 0 {tramp} {vdd} {ttest} {vdd} {ttest + 1n} 0)
+rtest test_src test 100
+
+xdut vdda vddd 0 vinp vinn vrefp vrefn vcm vcmi ibias clk test q0 q1 q2 q3 q4 q5 q6 ricta_sdm
+
+* OUTPUT PINS
+XCQ0 q0 0 cap_cmim w=2.58u l=2.58u
+XCQ1 q1 0 cap_cmim w=2.58u l=2.58u
+XCQ2 q2 0 cap_cmim w=2.58u l=2.58u
+XCQ3 q3 0 cap_cmim w=2.58u l=2.58u
+XCQ4 q4 0 cap_cmim w=2.58u l=2.58u
+XCQ5 q5 0 cap_cmim w=2.58u l=2.58u
+XCQ6 q6 0 cap_cmim w=2.58u l=2.58u
+
+.control
+set num_threads=1
+save clk test q0 q1 q2 q3 q4 q5 q6 xdut.x1p xdut.x1n xdut.x2p xdut.x2n vdda#branch vrefp#branch vibias#branch
+* 10 us ramp, 250 cycles and 20 ns
+tran 1n 205.3325u 0 2n
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let x2p = v(xdut.x2p)
+let x2n = v(xdut.x2n)
+set wr_singlescale
+set wr_vecnames
+wrdata sdm.dat clk q0 q1 q2 q3 q4 q5 q6 x1p x1n x2p x2n test i(vdda) i(vrefp) i(vibias)
+.endc
+.end

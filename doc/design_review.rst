@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who saw only the
+specification and the plan. Each finding below was worked through with a concrete
+case. The table keeps the failing case, its severity, the fix and the test or run
+that covers it. A second round on the plan added R1 and R2. Rows marked *to come*
+name a part that is not built yet; each of them also stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A passive SC CMFB on the first-stage loads closes a loop through two
+       inversions with a gain of several hundred, so the outputs latch at a rail.
+       A Tian probe can still report a large margin by wrapping the phase.
+     - high
+     - The SC CMFB drives the second-stage NMOS sinks (one inversion) and is
+       referred to VBN. The first stage holds its own common mode through two
+       resistors at the load gates.
+     - ``ota1_loop`` and ``ota2_loop`` (``pm_cm_deg``), which fail on a positive
+       DC loop gain or a loop that never crosses 0 dB, and the ``startup`` row.
+   * - DR2
+     - The 200-cycle DC mean started from an arbitrary state misses by 0.43 to
+       1.0 % of FS while x1 climbs to b2 u/a2.
+     - high
+     - The ``sdm`` bench ramps the supply over 10 us, takes start-up over cycles
+       40 to 50 and the window over cycles 50 to 249. The model is to start from
+       the transistors' state at the window.
+     - ``sdm`` rows ``dc_mean_typical``, ``dc_mean``, ``startup``;
+       ``model_agreement`` *to come*.
+   * - DR3
+     - A plain DC feedback path biases the OTA inputs at 0.6 V instead of VCMI,
+       and nets with no DC path in the P2 network are placed by gmin.
+     - high
+     - Inputs held at VCMI through large resistors, DC feedback through a much
+       larger one, and nets without a DC path held at the levels a short
+       transient of the same deck settles to.
+     - ``ota1_ac``, ``ota1_loop``, ``ota2_loop`` and ``noise`` print their
+       operating point and fail beyond 20 mV from the transient.
+   * - DR4
+     - A DAC unit drawn 10 % small cannot reach a model that draws units from
+       the kit's sigma alone.
+     - medium
+     - The model bench measures the 14 unit capacitances and Ci on the netlist
+       under test.
+     - The DAC-unit fault entry *to come* with the model.
+   * - DR5
+     - With the nulling resistor shorted the phase margin stays near 62 degrees,
+       so that planted fault would not fail its row.
+     - medium
+     - The planted fault enters the OTA1 Miller capacitor at a quarter of its
+       value.
+     - The ``[[fault]]`` entry ``tests/faults/ota1_miller_quarter.patch``,
+       failing ``ota1_pm_dm``.
+   * - DR6
+     - At 1.08 V, -20 C and ss a mid-rail switch near 0.6 V has almost no
+       overdrive on either device.
+     - medium
+     - Every mid-rail switch is a transmission gate at L = 0.5 um, 6 um wide.
+     - ``switches`` bench with the project's ``switch_*`` rows (5 kOhm) at
+       every corner.
+   * - DR7
+     - A quantizer gain written twice (k = 4) puts an NTF pole outside the unit
+       circle.
+     - medium
+     - Thresholds are stated on x2 alone, so k = 2 follows from them.
+     - The loop script's quantizer test and the ``quantizer_check`` bench;
+       ``model_agreement`` *to come*.
+   * - DR8
+     - The whole-modulator run had no CPU margin against a 30-minute limit.
+     - medium
+     - Start-up merged into the ``sdm`` run, 60 minutes for that bench, tmax of
+       2 ns and only the measured nodes saved.
+     - The recorded run time of ``sdm`` at tt and slow_hot.
+   * - DR9
+     - A PMOS input pair in this kit gives about 23 uV of OTA noise alone.
+     - medium
+     - NMOS input pairs at VCMI = 0.7 V with devices of about 150 um2.
+     - ``noise`` (``input_noise``); the model's idle noise *to come*.
+   * - DR10
+     - The output first jumps the wrong way, so the travel is 0.95 |u - v|, and
+       35 uA slews too slowly at slow_hot.
+     - low
+     - 60 uA per side in the OTA1 second stage and the bench step taken from the
+       loop script's largest |u - v| (0.458 V).
+     - ``int1_settle`` at every corner.
+   * - DR11
+     - The worst 0.5 pF mismatch draw leaves about 1 dB of SNDR margin, and the
+       stretch rows are out of reach at 3.5 pF.
+     - low
+     - Resonator capacitor from x2 into int1 (zeros near 11.4 kHz). The loop
+       script sweeps 100 draws and keeps the 0.5 pF unit unless the worst falls
+       under 74 dB.
+     - ``python3 model/loop.py`` (worst draw 74.5 dB, unit stays 0.5 pF);
+       ``sndr`` and the stretch rows *to come* with the model.
+   * - R1
+     - Test mode was only planned on the model. A TEST gate tied to the wrong
+       level passes every normal-mode row while the input keeps driving the
+       capacitors in test mode. Nothing generated TESTB.
+     - medium
+     - The TESTB inverter and the TEST decode are placed in ``int1_sc``. The
+       ``sdm`` bench holds TEST high for cycles 0 to 29 with 0.5 FS at the pins.
+     - Project row ``test_mode_mean`` (mean of cycles 10 to 29 within 5 % of
+       FS).
+   * - R2
+     - X2P and X2N swapped at ``int1_sc`` turn the resonator into a real-axis
+       zero pair and cost about 5 dB of SNDR, while both DC-mean rows still pass.
+     - medium
+     - The model bench is to measure the signed change of x1 per volt of x2 over
+       one cycle on the wired top level and pass it to the model as g.
+     - *To come* with the model bench.
