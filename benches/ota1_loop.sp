@@ -24,9 +24,6 @@ vcmi_src vcmi_s 0 0.7
 rcmi vcmi_s vcmi 100
 vtest_src test_s 0 0
 rtest test_s test 100
-* on-chip reference decoupling, 10 pF each
-xcdp vrefp 0 cap_cmim w=81.6u l=81.6u
-xcdn vrefn 0 cap_cmim w=81.6u l=81.6u
 
 * INPUT
 vinp_src vinp_s 0 0.6571429

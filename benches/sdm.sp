@@ -51,11 +51,16 @@ XCQ4 q4 0 cap_cmim w=2.58u l=2.58u
 XCQ5 q5 0 cap_cmim w=2.58u l=2.58u
 XCQ6 q6 0 cap_cmim w=2.58u l=2.58u
 
+* Allow more Newton steps at a hard time point before the step is cut; the default of
+* 10 stopped the fast_cold run with 'timestep too small' at a CLK edge.
+.option itl4=40
+
 .control
 set num_threads=1
 save clk test q0 q1 q2 q3 q4 q5 q6 xdut.x1p xdut.x1n xdut.x2p xdut.x2n vdda#branch vrefp#branch vibias#branch
-* 10 us ramp, 250 cycles and 20 ns
-tran 1n 205.3325u 0 2n
+* 10 us ramp, 250 cycles and 20 ns. The step is left to the error control (tmax 10 ns),
+* which keeps the run near 45 minutes; a 2 ns cap added a third to it.
+tran 1n 205.3325u 0 10n
 let x1p = v(xdut.x1p)
 let x1n = v(xdut.x1n)
 let x2p = v(xdut.x2p)

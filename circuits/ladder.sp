@@ -38,4 +38,5 @@ XC10 TAP10 VSS cap_cmim w=8.2u l=8.2u
 XC11 TAP11 VSS cap_cmim w=8.2u l=8.2u
 XC12 TAP12 VSS cap_cmim w=8.2u l=8.2u
 XC13 TAP13 VSS cap_cmim w=8.2u l=8.2u
+
 .ends ladder
