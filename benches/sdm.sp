@@ -51,9 +51,10 @@ XCQ4 q4 0 cap_cmim w=2.58u l=2.58u
 XCQ5 q5 0 cap_cmim w=2.58u l=2.58u
 XCQ6 q6 0 cap_cmim w=2.58u l=2.58u
 
-* Allow more Newton steps at a hard time point before the step is cut; the default of
-* 10 stopped the fast_cold run with 'timestep too small' at a CLK edge.
-.option itl4=40
+* Newton tolerances for this long run. With the defaults (1 pA, 1 uV) and 10 iterations a
+* time point, runs stopped with 'timestep too small' at node vrefp right after a CLK rise,
+* at 84 us (tt), 82 us (fast_cold) and 172 us (slow_cold), each at a different edge.
+.option abstol=1e-10 vntol=1e-5 itl4=40
 
 .control
 set num_threads=1

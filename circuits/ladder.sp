@@ -39,4 +39,8 @@ XC11 TAP11 VSS cap_cmim w=8.2u l=8.2u
 XC12 TAP12 VSS cap_cmim w=8.2u l=8.2u
 XC13 TAP13 VSS cap_cmim w=8.2u l=8.2u
 
+* REFERENCE DECOUPLING
+* 10 pF on each reference, where the DAC units of both integrators draw their charge
+XCRP VREFP VSS cap_cmim w=81.7u l=81.7u
+XCRN VREFN VSS cap_cmim w=81.7u l=81.7u
 .ends ladder

@@ -16,7 +16,76 @@ and the loop is stable to 0.75 of full scale.
  CLK -> clkgen -> P1, P1D, P2, P2D, PC (and complements)      IBIAS -> bias -> VBN, VBP
 ```
 
-RESULTS_TABLE
+## Results at typical
+
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with
+the kit's models at tt (1.2 V, 27 C) by the sign-off run `signoff run signoff/ricta.toml`,
+the same command that CI runs. The run name in the last column is the bench. Rows marked
+pending are listed in `signoff/pending`.
+
+| Row | Limit | tt | Bench |
+|---|---|---|---|
+| ota1_gain, first OTA DC gain | at least 60 dB | @ota1_gain@ dB | ota1_ac |
+| int1_settling, largest charge step to 0.05 % | at most 300 ns | @int1_settling@ ns | int1_settle |
+| ota1_pm_dm, ota1_pm_cm | at least 55 deg | @ota1_pm_dm@ / @ota1_pm_cm@ deg | ota1_loop |
+| ota2_pm_dm, ota2_pm_cm | at least 55 deg | @ota2_pm_dm@ / @ota2_pm_cm@ deg | ota2_loop |
+| input_noise, in-band, estimate from .noise plus computed kT/C | at most 30 uV | @input_noise@ uV | noise |
+| dc_mean_typical, 200-cycle mean at 0.5 FS | within 1 % of FS | @dc_mean_typical@ % | sdm |
+| int1_swing, int2_swing, differential peak | at most 0.6 V | @int1_swing@ / @int2_swing@ V | sdm |
+| startup, output common mode over cycles 40 to 50 | at most 30 mV | @startup@ mV | sdm |
+| supply_current, VDDA, IBIAS and VREFP | at most 460 uA | @supply_current@ uA | sdm |
+| test_mode_mean, TEST high with 0.5 FS at the pins (own row) | within 5 % of FS | @test_mode_mean@ % | sdm |
+| switch_* worst mid-rail gate (own rows) | at most 5 kOhm | @switch_worst@ kOhm | switches |
+| sndr, model_agreement | 72 dB, 1 % | pending: the model is not built | model, sdm |
+
+The figures at the other three corners are in `build/signoff/ricta/spec/table.md` after a run.
+At slow_cold the mid-rail gates reach @switch_slow_cold@ kOhm and int1 settles in
+@settle_slow_cold@ ns. The sdm run takes 45 to 60 minutes of one core at each corner.
+
+## Design
+
+The loop is a CIFB structure with two delaying integrators, a 7-comparator quantizer on a
+14-segment ladder and a 7-unit thermometer DAC into each integrator. The loop script
+`model/loop.py` fixes the coefficients from capacitor ratios and checks the loop at 0.75 FS.
+
+| Term | Value | From |
+|---|---|---|
+| a1 | 0.35 | 7 units of 0.5 pF over Ci = 20 units |
+| a2 | 1.43 | Cs2 = 0.5 pF over Ci2 = 0.35 pF |
+| b2 | 1.0 | 7 x 50 fF over 0.35 pF |
+| g | 0.0022 | 22 fF resonator from x2, zeros at 11.4 kHz |
+| quantizer thresholds on x2 | 0, +-0.114, +-0.229, +-0.343 V | k = 2 |
+
+`python3 model/loop.py` gives 82.2 dB SQNR at 0.75 FS (78.5 dB with g = 0), peaks of 0.50 V
+on x1 and 0.46 V on x2, and a largest |u - v| of 0.458 V, which is the step of the
+`int1_settle` bench. Over 100 fixed-seed DAC mismatch draws with 20 uV of thermal noise the
+0.5 pF unit gives a median of 79.1 dB and a worst case of 74.5 dB, so the unit stays at 0.5 pF.
+These are model figures from the loop script, not from transistors.
+
+The design follows a stage-by-stage noise and settling budget. The first sampling
+capacitor (3.5 pF per side) is set by the in-band kT/C budget, and int2 shrinks to 0.5 pF
+because its noise is shaped. OTA1 is sized from the settling of the largest charge step at
+slow_hot and from its leak terms, and OTA2 from the smaller load of int2.
+
+| Block | Contents |
+|---|---|
+| bias | NMOS diode for IBIAS = 10 uA, 10 kOhm and 0.5 pF filter on VBN, a PMOS reference |
+| ota1 | NMOS input pair 72u/2u at VCMI = 0.7 V, self-biased PMOS loads, self-cascode sinks on CMFB, 2.5 pF Miller, 24 uA tail and 60 uA per side |
+| int1_sc | 7 + 7 units of 0.5 pF, Ci of 20 units a side, 22 fF resonator, TEST decode with its own TESTB, SC CMFB referred to VBN |
+| ota2, int2_sc | the same OTA at 8 uA and 12 uA per side, Cs2 0.5 pF, DAC2 7 x 50 fF, Ci2 0.35 pF |
+| comparator | dual-pair StrongARM with an SR latch, input pairs 3u/0.4u |
+| ladder | 14 rppd segments of 5.7 kOhm, 0.1 pF on each tap |
+| clkgen | non-overlapping P1 and P2, delayed bottom-plate phases, comparator clock |
+| dacdrv | UP = T and P2D, DN = not T and P2D, with complements, one per integrator |
+
+Every switch that passes a mid-rail voltage is a 6u/0.5u transmission gate. The top-plate
+switches at VCMI are PMOS with the well tied to VCMI.
+
+## Test mode
+
+TEST high shorts the modulator input to VCM inside `int1_sc`, which also makes TESTB. The
+`sdm` bench holds TEST high for cycles 0 to 29 with 0.5 FS at the pins and requires the
+bitstream mean of cycles 10 to 29 to be within 5 % of FS of zero.
 
 ## Commands
 

@@ -4,4 +4,4 @@ The first 250-cycle run at tt took 58.5 minutes with tmax = 2 ns, close to the 6
 
 The same run showed a common-mode spike of up to 0.3 V on x2 lasting about 1 ns at the start of every P2, when the comparators precharge and their input gates give back charge to the x2 lines. The start-up figure is therefore read at the end of each phase (5 ns before each CLK edge), where int2 and the quantizer take the integrator outputs, and not as a continuous maximum. The swing figures stay continuous maxima, so such spikes still count against the 0.6 V limit.
 
-With 10 pF of MIM decoupling on VREFP and VREFN inside the ladder, the slow_cold and fast_cold runs stopped with 'timestep too small' at node vrefp, both exactly at a CLK rise (172.5 us and 81.875 us). Forty Newton steps a time point (itl4 = 40) did not help. The same fast_cold run without the decoupling went past that point. The decoupling is left out for now, so the references are driven by the bench's 100 Ohm sources alone, and the item stands in the pending list.
+Runs also stopped with 'timestep too small' at node vrefp, each exactly at a CLK rise: at 172.5 us at slow_cold and 81.9 us at fast_cold with 10 pF of MIM decoupling on the references, and at 84.2 us at tt without it. The decoupling is therefore not the cause, and it stays in the ladder. Forty Newton steps a time point (itl4 = 40) alone did not help. The sdm bench now also relaxes the Newton tolerances to 0.1 nA and 10 uV, which are far below the currents and voltages it measures.
