@@ -25,22 +25,30 @@ pending are listed in `signoff/pending`.
 
 | Row | Limit | tt | Bench |
 |---|---|---|---|
-| ota1_gain, first OTA DC gain | at least 60 dB | @ota1_gain@ dB | ota1_ac |
-| int1_settling, largest charge step to 0.05 % | at most 300 ns | @int1_settling@ ns | int1_settle |
-| ota1_pm_dm, ota1_pm_cm | at least 55 deg | @ota1_pm_dm@ / @ota1_pm_cm@ deg | ota1_loop |
-| ota2_pm_dm, ota2_pm_cm | at least 55 deg | @ota2_pm_dm@ / @ota2_pm_cm@ deg | ota2_loop |
-| input_noise, in-band, estimate from .noise plus computed kT/C | at most 30 uV | @input_noise@ uV | noise |
-| dc_mean_typical, 200-cycle mean at 0.5 FS | within 1 % of FS | @dc_mean_typical@ % | sdm |
-| int1_swing, int2_swing, differential peak | at most 0.6 V | @int1_swing@ / @int2_swing@ V | sdm |
-| startup, output common mode over cycles 40 to 50 | at most 30 mV | @startup@ mV | sdm |
-| supply_current, VDDA, IBIAS and VREFP | at most 460 uA | @supply_current@ uA | sdm |
-| test_mode_mean, TEST high with 0.5 FS at the pins (own row) | within 5 % of FS | @test_mode_mean@ % | sdm |
-| switch_* worst mid-rail gate (own rows) | at most 5 kOhm | @switch_worst@ kOhm | switches |
+| ota1_gain, first OTA DC gain | at least 60 dB | 68.0 dB | ota1_ac |
+| int1_settling, largest charge step to 0.05 % | at most 300 ns | 85 ns | int1_settle |
+| ota1_pm_dm, ota1_pm_cm | at least 55 deg | 74.5 / 120.8 deg | ota1_loop |
+| ota2_pm_dm, ota2_pm_cm | at least 55 deg | 77.1 / 122.9 deg | ota2_loop |
+| input_noise, in-band, estimate from .noise plus computed kT/C | at most 30 uV | 23.1 uV | noise |
+| dc_mean_typical, 200-cycle mean at 0.5 FS | within 1 % of FS | 0.00 % | sdm |
+| int1_swing, int2_swing, differential peak | at most 0.6 V | 0.410 / 0.481 V | sdm |
+| startup, output common mode over cycles 40 to 50 | at most 30 mV | 9.8 mV | sdm |
+| supply_current, VDDA, IBIAS and VREFP | at most 460 uA | 212 uA | sdm |
+| test_mode_mean, TEST high with 0.5 FS at the pins (own row) | within 5 % of FS | 0.00 % | sdm |
+| switch_* worst mid-rail gate (own rows) | at most 5 kOhm | 2.03 kOhm | switches |
 | sndr, model_agreement | 72 dB, 1 % | pending: the model is not built | model, sdm |
 
 The figures at the other three corners are in `build/signoff/ricta/spec/table.md` after a run.
-At slow_cold the mid-rail gates reach @switch_slow_cold@ kOhm and int1 settles in
-@settle_slow_cold@ ns. The sdm run takes 45 to 60 minutes of one core at each corner.
+At slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in
+165 ns. The sdm run takes 45 to 60 minutes of one core at each corner.
+At slow_hot and slow_cold every sdm row is met. At fast_cold the sdm run stops with
+'timestep too small' at node vrefp at 63.9 us, so its rows stand in `signoff/pending`
+with the figures of the other corners.
+
+![sdm at tt](doc/plots/sdm_tt.png)
+
+The plot is made by `python3 doc/plots/plot_sdm.py SDM.DAT doc/plots/sdm_tt.png` from the
+sdm run at tt of the sign-off run above (schematic).
 
 ## Design
 
