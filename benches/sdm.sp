@@ -59,8 +59,8 @@ XCQ6 q6 0 cap_cmim w=2.58u l=2.58u
 .control
 set num_threads=1
 save clk test q0 q1 q2 q3 q4 q5 q6 xdut.x1p xdut.x1n xdut.x2p xdut.x2n vdda#branch vrefp#branch vibias#branch
-* 10 us ramp, 250 cycles and 20 ns. The step is left to the error control (tmax 10 ns),
-* which keeps the run near 45 minutes; a 2 ns cap added a third to it.
+* 10 us ramp, 250 cycles and 20 ns. The step is capped at 10 ns rather than 2 ns, which
+* made the cycles of a ten-cycle probe 25 % faster; a whole run still takes about an hour.
 tran 1n 205.3325u 0 10n
 let x1p = v(xdut.x1p)
 let x1n = v(xdut.x1n)
