@@ -91,6 +91,20 @@ def time_mean(time, values, start, end):
     return np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (end - start)
 
 
+def bitstream(time, signal, k, threshold, undefined):
+    """Output of cycles k in FS units, (2m - 7)/7, with Q read at each CLK falling edge."""
+    fall = cycle_start(k) + PERIOD_S / 2
+    count = np.zeros(k.size, dtype=int)
+    for bit in range(7):
+        level = np.interp(fall, time, signal["q%d" % bit])
+        between = (level > undefined[0]) & (level < undefined[1])
+        if between.any():
+            raise MeasureError("q%d is between logic levels at the sampling edge of cycle %d"
+                               % (bit, k[between][0]))
+        count += level > threshold
+    return (2 * count - 7) / 7
+
+
 def measure(time, signal, options):
     ranges = {"window": options.window, "startup": options.startup, "test": options.test_cycles}
     for label, (first, last) in ranges.items():
@@ -126,17 +140,7 @@ def measure(time, signal, options):
                            " of cycle %d" % bad)
 
     # BITSTREAM
-    # Q is read at the CLK falling edge, well inside its valid time.
-    fall = rise + PERIOD_S / 2
-    count = np.zeros(k.size, dtype=int)
-    for bit in range(7):
-        level = np.interp(fall, time, signal["q%d" % bit])
-        between = (level > undefined[0]) & (level < undefined[1])
-        if between.any():
-            raise MeasureError("q%d is between logic levels at the sampling edge of cycle %d"
-                               % (bit, k[between][0]))
-        count += level > threshold
-    output = (2 * count - 7) / 7
+    output = bitstream(time, signal, k, threshold, undefined)
 
     def cycle_mean(first, last):
         return output[first - first_cycle:last - first_cycle + 1].mean()

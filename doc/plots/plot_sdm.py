@@ -20,11 +20,11 @@ def main(path, output, title):
     time = data[:, 0] * 1e6
 
     clk = signal["clk"]
-    threshold = (clk.min() + clk.max()) / 2
+    low, high = clk.min(), clk.max()
     cycles = np.arange(0, 250)
     fall = START_US + (cycles + 0.5) * PERIOD_US
-    count = sum((np.interp(fall, time, signal["q%d" % bit]) > threshold).astype(int) for bit in range(7))
-    output_fs = (2 * count - 7) / 7
+    output_fs = sdm_measure.bitstream(data[:, 0], signal, cycles, (low + high) / 2,
+                                      (low + 0.25 * (high - low), low + 0.75 * (high - low)))
 
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
     axes[0].plot(time, signal["x1p"] - signal["x1n"], lw=0.6, label="x1")

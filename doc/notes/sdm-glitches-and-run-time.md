@@ -1,6 +1,6 @@
 # Whole-modulator run: switching glitches and run time
 
-The first 250-cycle run at tt took 58.5 minutes with tmax = 2 ns, close to the 60-minute limit of the bench. About 1,000 time points a cycle were taken, 400 of them forced by tmax. A ten-cycle probe with tmax = 10 ns ran 25 % faster on the cycles, so the bench now leaves the step to the error control. KLU and reltol = 1e-3 after the ramp gave under 10 % more, and reltol = 1e-3 stopped the ramp with 'timestep too small', so neither is used.
+The first 250-cycle run at tt took 58.5 minutes with tmax = 2 ns, close to the 60-minute limit of the bench. About 1,000 time points a cycle were taken, 400 of them forced by tmax. A ten-cycle probe with tmax = 10 ns ran 25 % faster on the cycles, so the bench now caps the step at 10 ns. In the clean-clone sign-off run each corner still took about 57 minutes with four runs side by side. KLU and reltol = 1e-3 after the ramp gave under 10 % more, and reltol = 1e-3 stopped the ramp with 'timestep too small', so neither is used.
 
 The same run showed a common-mode spike of up to 0.3 V on x2 lasting about 1 ns at the start of every P2, when the comparators precharge and their input gates give back charge to the x2 lines. The start-up figure is therefore read at the end of each phase (5 ns before each CLK edge), where int2 and the quantizer take the integrator outputs, and not as a continuous maximum. The swing figures stay continuous maxima, so such spikes still count against the 0.6 V limit.
 
