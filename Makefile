@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIG = signoff/ricta.toml
 
-.PHONY: check test signoff pending sdm loop corners
+.PHONY: check test signoff pending sdm loop corners layout crossings
 
 # project tests, the pending list, then the whole sign-off
-check: test pending signoff
+check: test pending layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -14,6 +14,7 @@ pending:
 	@cat signoff/pending
 
 signoff:
+	signoff run signoff/int1.toml
 	signoff run $(CONFIG)
 
 # the modulator at typical on transistors
@@ -27,3 +28,13 @@ loop:
 # one bench at every corner, e.g. make corners BENCH=ota1_loop
 corners:
 	for corner in tt slow_hot slow_cold fast_cold; do signoff sim $(CONFIG) $(BENCH) --corner $$corner; done
+
+# the drawn first integrator, and the int1_sc schematic without its wire estimate for LVS
+layout:
+	mkdir -p build/layout
+	$${PYTHON_EXE:-python3} layout/int1.py
+	sed '/^\* ESTIMATED WIRING/,/^$$/d' circuits/int1_sc.sp > build/layout/int1_sc.sp
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 1

@@ -7,18 +7,42 @@ rclk clks clk 100
 
 xgen clk p1 p1b p1d p1db p2 p2b p2d p2db pc vddd 0 clkgen
 
-* LOADS
-* Integrator switch gates and wire on the main phases, two dacdrv on P2D,
-* seven comparator tails on PC.
-xl1 p1 0 cap_cmim w=31.6u l=31.6u
-xl2 p1b 0 cap_cmim w=31.6u l=31.6u
-xl3 p1d 0 cap_cmim w=31.6u l=31.6u
-xl4 p1db 0 cap_cmim w=31.6u l=31.6u
-xl5 p2 0 cap_cmim w=31.6u l=31.6u
-xl6 p2b 0 cap_cmim w=31.6u l=31.6u
-xl7 p2d 0 cap_cmim w=11.5u l=11.5u
-xl8 p2db 0 cap_cmim w=18.3u l=18.3u
-xl9 pc 0 cap_cmim w=11.5u l=11.5u
+* PHASE LOADS
+* The switch gates that ricta_sdm hangs on each phase, counted in int1, int2, both
+* dacdrv and the quantizer and lumped by geometry. Switches sit at mid-rail, the
+* top-plate PMOS at VCMI, logic inputs at their rails.
+vcmsd cmsd 0 0.6
+vcmi vcmi 0 0.7
+xlp1a cmsd p1 cmsd 0 sg13_lv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xlp1b cmsd p1 cmsd 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp1ba cmsd p1b cmsd vdda sg13_lv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xlp1bb vcmi p1b vcmi vcmi sg13_lv_pmos w=100u l=0.13u ng=1 as=34p ad=34p ps=200.68u pd=200.68u
+xlp1da cmsd p1d cmsd 0 sg13_lv_nmos w=108u l=0.5u ng=1 as=36.72p ad=36.72p ps=216.68u pd=216.68u
+xlp1db 0 p1d 0 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlp1dc vdda p1d vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlp1dba cmsd p1db cmsd vdda sg13_lv_pmos w=108u l=0.5u ng=1 as=36.72p ad=36.72p ps=216.68u pd=216.68u
+xlp2a cmsd p2 cmsd 0 sg13_lv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xlp2b cmsd p2 cmsd 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp2ba cmsd p2b cmsd vdda sg13_lv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xlp2bb vcmi p2b vcmi vcmi sg13_lv_pmos w=100u l=0.13u ng=1 as=34p ad=34p ps=200.68u pd=200.68u
+xlp2da cmsd p2d cmsd 0 sg13_lv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xlp2db 0 p2d 0 0 sg13_lv_nmos w=33.6u l=0.13u ng=1 as=11.42p ad=11.42p ps=67.88u pd=67.88u
+xlp2dc vddd p2d vddd vddd sg13_lv_pmos w=33.6u l=0.13u ng=1 as=11.42p ad=11.42p ps=67.88u pd=67.88u
+xlp2dba cmsd p2db cmsd vdda sg13_lv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xlpca 0 pc 0 0 sg13_lv_nmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xlpcb vdda pc vdda vdda sg13_lv_pmos w=28u l=0.13u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u
+
+* ROUTES
+* each phase runs along both integrators, PC stays inside the quantizer
+xwp1 p1 0 cparasitic c=100f
+xwp1b p1b 0 cparasitic c=100f
+xwp1d p1d 0 cparasitic c=100f
+xwp1db p1db 0 cparasitic c=100f
+xwp2 p2 0 cparasitic c=100f
+xwp2b p2b 0 cparasitic c=100f
+xwp2d p2d 0 cparasitic c=100f
+xwp2db p2db 0 cparasitic c=100f
+xwpc pc 0 cparasitic c=30f
 
 .control
 set num_threads=1

@@ -7,23 +7,7 @@ int1 settling of the largest charge step, int2 attached
 .include ../circuits/quantizer.sp
 .include ../circuits/ladder.sp
 .include ../circuits/comparator.sp
-
-* SUPPLIES, BIAS AND REFERENCES
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-iib 0 ibias 10u
-rib ibias 0 10meg
-xb ibias vbn vbp vdda 0 bias
-vrefp_src vrefp_s 0 1.0
-rrefp vrefp_s vrefp 100
-vrefn_src vrefn_s 0 0.2
-rrefn vrefn_s vrefn 100
-vcm_src vcm_s 0 0.6
-rcm vcm_s vcm 100
-vcmi_src vcmi_s 0 0.7
-rcmi vcmi_s vcmi 100
-vtest_src test_s 0 0
-rtest test_s test 100
+.include p2_network.inc
 
 * INPUT
 vinp_src vinp_s 0 0.773
@@ -31,126 +15,21 @@ rinp vinp_s vinp 1k
 vinn_src vinn_s 0 0.427
 rinn vinn_s vinn 1k
 
-* PHASES
-* Every source starts in the P2 state, so the operating point and the ac analysis
-* see the integrating phase.
-vpc_src pc_s 0 pwl(0n 0 46n 0 47n {vddd} 427n {vddd} 428n 0 827.25n 0 828.25n {vddd} 1208.25n {vddd} 1209.25n 0)
-rpc pc_s pc 100
-vp1_src p1_s 0 pwl(0n 0 45n 0 46n {vddd} 425n {vddd} 426n 0 826.25n 0 827.25n {vddd} 1206.25n {vddd} 1207.25n 0)
-rp1 p1_s p1 100
-vp1b_src p1b_s 0 pwl(0n {vddd} 45n {vddd} 46n 0 425n 0 426n {vddd} 826.25n {vddd} 827.25n 0 1206.25n 0 1207.25n {vddd})
-rp1b p1b_s p1b 100
-vp1d_src p1d_s 0 pwl(0n 0 46n 0 47n {vddd} 427n {vddd} 428n 0 827.25n 0 828.25n {vddd} 1208.25n {vddd} 1209.25n 0)
-rp1d p1d_s p1d 100
-vp1db_src p1db_s 0 pwl(0n {vddd} 46n {vddd} 47n 0 427n 0 428n {vddd} 827.25n {vddd} 828.25n 0 1208.25n 0 1209.25n {vddd})
-rp1db p1db_s p1db 100
-vp2_src p2_s 0 pwl(0n {vddd} 40n {vddd} 41n 0 430n 0 431n {vddd} 821.25n {vddd} 822.25n 0 1211.25n 0 1212.25n {vddd})
-rp2 p2_s p2 100
-vp2b_src p2b_s 0 pwl(0n 0 40n 0 41n {vddd} 430n {vddd} 431n 0 821.25n 0 822.25n {vddd} 1211.25n {vddd} 1212.25n 0)
-rp2b p2b_s p2b 100
-vp2d_src p2d_s 0 pwl(0n {vddd} 42n {vddd} 43n 0 431n 0 432n {vddd} 823.25n {vddd} 824.25n 0 1212.25n 0 1213.25n {vddd})
-rp2d p2d_s p2d 100
-vp2db_src p2db_s 0 pwl(0n 0 42n 0 43n {vddd} 431n {vddd} 432n 0 823.25n 0 824.25n {vddd} 1212.25n {vddd} 1213.25n 0)
-rp2db p2db_s p2db 100
-
 * DAC CODES
 * Three units up (v = -0.114 V) against u = +0.346 V gives |u - v| = 0.46 V in int1.
 * int2 keeps four units up.
-vdacon_src dacon_s 0 pwl(0n {vddd} 42n {vddd} 43n 0 431n 0 432n {vddd} 823.25n {vddd} 824.25n 0 1212.25n 0 1213.25n {vddd})
-rdacon dacon_s dacon 100
-vdaconb_src daconb_s 0 pwl(0n 0 42n 0 43n {vddd} 431n {vddd} 432n 0 823.25n 0 824.25n {vddd} 1212.25n {vddd} 1213.25n 0)
-rdaconb daconb_s daconb 100
-vup23_src up23_s 0 pwl(0n 0 42n 0 43n 0 431n 0 432n 0 823.25n 0 824.25n 0 1212.25n 0 1213.25n 0)
-rup23 up23_s up2_3 100
-vupb23_src upb23_s 0 pwl(0n {vddd} 42n {vddd} 43n {vddd} 431n {vddd} 432n {vddd} 823.25n {vddd} 824.25n {vddd} 1212.25n {vddd} 1213.25n {vddd})
-rupb23 upb23_s upb2_3 100
-vdn23_src dn23_s 0 pwl(0n {vddd} 42n {vddd} 43n 0 431n 0 432n {vddd} 823.25n {vddd} 824.25n 0 1212.25n 0 1213.25n {vddd})
-rdn23 dn23_s dn2_3 100
-vdnb23_src dnb23_s 0 pwl(0n 0 42n 0 43n {vddd} 431n {vddd} 432n 0 823.25n 0 824.25n {vddd} 1212.25n {vddd} 1213.25n 0)
-rdnb23 dnb23_s dnb2_3 100
-vdacoff_src dacoff_s 0 0
-rdacoff dacoff_s dacoff 100
-vdacoffb_src dacoffb_s 0 {vddd}
-rdacoffb dacoffb_s dacoffb 100
 
-* FIRST INTEGRATOR
+* INTEGRATORS
 xi1 vinp vinn vcm vcmi vrefp vrefn x2p x2n sum1p sum1n x1p x1n cmfb1 vbn test p1 p1b p1d p1db p2 p2b p2d p2db dacon dacon dacon dacoff dacoff dacoff dacoff daconb daconb daconb dacoffb dacoffb dacoffb dacoffb dacoff dacoff dacoff dacon dacon dacon dacon dacoffb dacoffb dacoffb daconb daconb daconb daconb vdda 0 int1_sc
-xo1 sum1n sum1p x1p x1n cmfb1 vbn vdda 0 ota1
-
-* SECOND INTEGRATOR
 xi2 x1p x1n vcm vcmi vrefp vrefn sum2p sum2n x2p x2n cmfb2 vbn p1 p1b p1d p1db p2 p2b p2d p2db dacon dacon dacon dacon dacoff dacoff dacoff daconb daconb daconb daconb dacoffb dacoffb dacoffb dacoff dacoff dacoff dacoff dacon dacon dacon dacoffb dacoffb dacoffb dacoffb daconb daconb daconb vdda 0 int2_sc
+
+* OTAS
+xo1 sum1n sum1p x1p x1n cmfb1 vbn vdda 0 ota1
 xo2 sum2n sum2p x2p x2n cmfb2 vbn vdda 0 ota2
-
-* QUANTIZER AND WIRING
-xq x2p x2n vrefp vrefn pc q0 q1 q2 q3 q4 q5 q6 vdda 0 quantizer
-cq0 q0 0 10f
-cq1 q1 0 10f
-cq2 q2 0 10f
-cq3 q3 0 10f
-cq4 q4 0 10f
-cq5 q5 0 10f
-cq6 q6 0 10f
-xcwx1p x1p 0 cparasitic c=30f
-xcwx1n x1n 0 cparasitic c=30f
-xcwx2p x2p 0 cparasitic c=40f
-xcwx2n x2n 0 cparasitic c=40f
-
-* NEWTON START
-* Both OTAs run open loop in the held operating point, so the outputs and summing
-* nodes get a starting guess; without it the op fails at fast_cold.
-.nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(sum1p)=0.7 v(sum1n)=0.7 v(sum2p)=0.7 v(sum2n)=0.7
-
-* OPERATING-POINT HOLDS
-* The summing nodes and the CMFB nets float in P2. Each is held through 10 MOhm at
-* the level the transient settles to. The N side is held as an offset from the P side
-* so that the small differential level keeps its precision.
-rhs1p sum1p hs1p 10meg
-vhs1p hs1p 0 0.7
-rhs1n sum1n hs1n 10meg
-vhs1n hs1n hs1p 0
-rhc1 cmfb1 hc1 10meg
-vhc1 hc1 0 0.42
-rhs2p sum2p hs2p 10meg
-vhs2p hs2p 0 0.7
-rhs2n sum2n hs2n 10meg
-vhs2n hs2n hs2p 0
-rhc2 cmfb2 hc2 10meg
-vhc2 hc2 0 0.42
 
 .control
 set num_threads=1
-save v(vbn) v(vcm) v(vcmi) v(x1p) v(x1n) v(x2p) v(x2n) v(sum1p) v(sum1n) v(cmfb1)
-
-* PRESET HOLDS
-* The CMFB holds are set by bisection so that each output common mode sits at
-* VCM before the clock starts.
-op
-set sum_start = $&v(vcmi)
-alter vhs1p dc = $sum_start
-alter vhs2p dc = $sum_start
-set lo1 = 0.2
-set hi1 = 0.7
-set lo2 = 0.2
-set hi2 = 0.7
-repeat 24
-  let mid1 = ($lo1 + $hi1)/2
-  let mid2 = ($lo2 + $hi2)/2
-  alter vhc1 dc = mid1
-  alter vhc2 dc = mid2
-  set mid1 = $&mid1
-  set mid2 = $&mid2
-  op
-  if (v(x1p) + v(x1n))/2 > v(vcm)
-    set lo1 = $mid1
-  else
-    set hi1 = $mid1
-  end
-  if (v(x2p) + v(x2n))/2 > v(vcm)
-    set lo2 = $mid2
-  else
-    set hi2 = $mid2
-  end
-end
+.include p2_preset.inc
 
 * TWO STEPS, THE SECOND WITH A 2 US P2
 tran 0.1n 3221.25n 0 0.5n
@@ -175,6 +54,20 @@ else
   else
     echo "error: settling point not found inside P2"
   end
+end
+
+* OUTPUT COMMON MODE
+* x1 against VCM at the int1 pin at the end of the long P2
+let x1_cm = (v(x1p) + v(x1n))/2 - v(vcm)
+let cm_end = 1e3
+meas tran cm_end find x1_cm at=3211.25n
+if abs(cm_end) < 1
+  let cm_mv = 1e3*cm_end
+  let cm_abs_mv = abs(cm_mv)
+  echo "x1_cm_error_mv = $&cm_mv"
+  echo "x1_cm_error_abs_mv = $&cm_abs_mv"
+else
+  echo "error: x1 common mode not found at the end of P2"
 end
 .endc
 .end

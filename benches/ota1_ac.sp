@@ -38,7 +38,11 @@ vshift cmfb ocm 0
 clp outp 0 4.4p
 cln outn 0 4.4p
 
-xota inp inn outp outn cmfb vbn vdda 0 ota1
+* OTA
+* Its own supply lead gives its current without probing devices, which the
+* extracted netlist renumbers.
+vota vdda vdda_ota 0
+xota inp inn outp outn cmfb vbn vdda_ota 0 ota1
 
 .control
 set num_threads=1
@@ -49,8 +53,7 @@ let shift = v(vbn) - v(vcm)
 alter vshift dc = shift
 op
 let vdda_ua = -1e6*i(vdda)
-let tail_ua = 1e6*@n.xota.xm0.nsg13_lv_nmos[ids]
-let second_ua = 1e6*@n.xota.xm5.nsg13_lv_pmos[ids]
+let ota_ua = 1e6*i(vota)
 echo "vbn_v = $&v(vbn)"
 echo "tail_v = $&v(xota.tail)"
 echo "x1_v = $&v(xota.x1)"
@@ -59,9 +62,12 @@ echo "outp_v = $&v(outp)"
 echo "outn_v = $&v(outn)"
 echo "cmfb_v = $&v(cmfb)"
 echo "inp_v = $&v(inp)"
-echo "tail_ua = $&tail_ua"
-echo "second_stage_ua = $&second_ua"
+echo "ota1_supply_ua = $&ota_ua"
 echo "vdda_ua = $&vdda_ua"
+let output_diff = v(outp) - v(outn)
+let input_diff = v(inp) - v(inn)
+set input_diff = $&input_diff
+set output_diff = $&output_diff
 
 * GAIN
 ac dec 20 1 1g
@@ -73,6 +79,26 @@ meas ac gain_10 find gain at=10
 meas ac unity_hz when gain=0
 if gain_10 > -100
   echo "gain_db = $&gain_10"
+
+* INPUT OFFSET
+* The 1 GOhm feedback holds the outputs at about 100 times the offset, so the offset
+* is the input difference at the operating point less the output difference over
+* the DC gain (vid at which vod would be zero, INP - INN).
+  let dc_gain = exp(2.302585093*gain_10/20)
+  let offset = ($input_diff) - ($output_diff)/dc_gain
+  let offset_mv = 1e3*offset
+  echo "ota1_offset_mv = $&offset_mv"
+
+* Referred to the modulator input: in int1 INP sits on SUMN, and the top plates
+* go from VCMI in P1 to the summing node in P2. The charge that the offset moves
+* each cycle is (Cs + Cg + Cw) vos, with Cs = 3.5 pF, the resonator Cg = 22 fF and
+* the top-plate wiring Cw = 150 fF, against Cs (u - v) from the input, so the loop
+* settles at v = u - 1.049 vos. The top-plate switch junctions, about 1 % more, are
+* left out.
+  let input_offset_mv = -(3.5 + 0.022 + 0.15)/3.5*offset_mv
+  let input_offset_abs_mv = abs(input_offset_mv)
+  echo "input_offset_mv = $&input_offset_mv"
+  echo "input_offset_abs_mv = $&input_offset_abs_mv"
 else
   echo "error: gain at 10 Hz not found"
 end

@@ -116,3 +116,67 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
      - The model bench is to measure the signed change of x1 per volt of x2 over
        one cycle on the wired top level and pass it to the model as g.
      - *To come* with the model bench.
+   * - DR12
+     - Every bench used reltol = 1e-4, so the ``sdm`` run took 687 time points a
+       cycle and about 50 minutes a corner, and CI took 66 minutes.
+     - high
+     - *Open.* reltol = 1e-3 halves the points (310 a cycle) but makes the stop
+       of DR16 far more frequent, so the tolerance waits for that fix.
+     - ``doc/notes/sdm-timestep-stop.md`` (probe and whole-run counts);
+       ``sdm_run_time`` in ``signoff/pending``.
+   * - DR13
+     - Comparator k always drives unit k, so a gradient across the array is
+       unshaped error (in the review's loop-script case a 0.2 % gradient took 80.5 dB to 72.5 dB).
+     - high
+     - Each index's P and N units point-symmetric about the array centre in
+       ``layout/int1.py``, P and N bottom-plate routes equal by a 180 degree
+       rotation (extracted coupling to the top-plate and summing nets equal
+       within each index, 1.74 to 1.91 fF).
+     - ``tests/test_layout.py`` and ``signoff run signoff/int1.toml``; the
+       loop-script gradient case *to come*.
+   * - DR14
+     - Near an outer threshold one device of each comparator pair barely
+       conducts, so an offset c between the x2 and ladder common modes moves
+       the outer trip points by about 2c, at tt as well as slow_cold. The
+       resonator charge on x2 at P1D also moves them outward before PC.
+     - medium
+     - *Open.* Source degeneration of each input device (16 kOhm) cut the
+       common-mode error to a quarter in a single-comparator deck; it is not in
+       the comparator yet.
+     - ``quantizer_threshold_cm`` in ``signoff/pending``;
+       ``doc/notes/quantizer-common-mode.md``.
+   * - DR15
+     - No transistor run goes above 0.5 FS, where x2 would come near 0.6 V.
+     - medium
+     - *Open*, waiting for the stop of DR16.
+     - ``swing_075fs`` in ``signoff/pending``.
+   * - DR16
+     - The ``sdm`` run stops with 'timestep too small' at a CLK edge or at the
+       P1D and PC edge. The node that ngspice names is only the first
+       unconverged node in its order, and Newton fails across the circuit.
+     - high
+     - *Open.* Neither the MIM series resistor nor the poly-resistor model is
+       the only cause, and gmin, rshunt and tolerances only move the stop.
+     - ``doc/notes/sdm-timestep-stop.md``; the fast_cold ``sdm`` rows and
+       ``sdm_stop`` in ``signoff/pending``.
+   * - DR17
+     - P2D carries both dacdrv and four VCM gates, about 0.5 pF with its route,
+       where ``clkgen_check`` gave it 0.2 pF, and the main phases were
+       overstated at 1.5 pF.
+     - low
+     - ``clkgen_check`` loads every phase with the gates counted in
+       ``ricta_sdm`` and a route estimate. The present drivers hold every
+       clock row; a larger P2D driver waits for an ``sdm`` rerun.
+     - ``clock_gap``, ``clock_p1d_delay`` and ``clock_p2d_delay`` at every
+       corner (gap 3.47 to 7.46 ns).
+   * - DR18
+     - ``ota1_loop``, ``ota2_loop``, ``noise`` and ``int1_settle`` each carried
+       their own copy of the P2 network, and a table in the notes no longer
+       matched the sign-off run.
+     - low
+     - One network (``benches/p2_network.inc``) with a shared preset
+       (``benches/p2_preset.inc``) and held operating point
+       (``benches/p2_held_op.inc``).
+     - The refactored decks matched the old ones within 0.2 ns and 0.04 deg on
+       the same circuits at tt and slow_hot; the tables in the notes name their
+       ``signoff sim`` runs.

@@ -18,9 +18,11 @@ and the loop is stable to 0.75 of full scale.
 
 ## Results at typical
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with
-the kit's models at tt (1.2 V, 27 C) by the sign-off run `signoff run signoff/ricta.toml`,
-the same command that CI runs. The run name in the last column is the bench. Rows marked
+Every figure below is from the schematic, simulated in ngspice with the kit's models at tt
+(1.2 V, 27 C) by the sign-off run `signoff run signoff/ricta.toml` of the previous release,
+the same command that CI runs. The block benches have since been rebuilt on one shared
+integrating-phase network, which moved no figure by more than 0.2 ns or 0.04 deg on the same
+circuits (doc/notes/ota-design.md). The run name in the last column is the bench. Rows marked
 pending are listed in `signoff/pending`.
 
 | Row | Limit | tt | Bench |
@@ -39,11 +41,17 @@ pending are listed in `signoff/pending`.
 | sndr, model_agreement | 72 dB, 1 % | pending: the model is not built | model, sdm |
 
 The figures at the other three corners are in `build/signoff/ricta/spec/table.md` after a run.
+The first integrator is drawn (layout below) and its own configuration `signoff/int1.toml`
+passes DRC, LVS and extraction; on the extracted ota1 and int1_sc the largest charge step
+settles in 106 ns at tt (`signoff sim` of int1_settle on the extracted cells) against 85 ns on
+the schematic. The loop benches in `signoff/ricta.toml` still simulate the schematics.
 At slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in
 165 ns. The sdm run takes 45 to 60 minutes of one core at each corner.
 At slow_hot and slow_cold every sdm row is met. At fast_cold the sdm run stops with
-'timestep too small' at node vrefp at 63.9 us, so its rows stand in `signoff/pending`
-with the figures of the other corners.
+'timestep too small' at 63.9 us, so its rows stand in `signoff/pending` with the figures of
+the other corners. The stop is not a corner effect and its cause is still open
+(doc/notes/sdm-timestep-stop.md). The last clean-clone CI run took 66 minutes of wall time and
+286 core-minutes on 8 cores, set by the four sdm runs.
 
 ![sdm at tt](doc/plots/sdm_tt.png)
 
@@ -89,6 +97,17 @@ slow_hot and from its leak terms, and OTA2 from the smaller load of int2.
 Every switch that passes a mid-rail voltage is a 6u/0.5u transmission gate. The top-plate
 switches at VCMI are PMOS with the well tied to VCMI.
 
+## Layout
+
+`layout/int1.py` draws ota1 (195 x 143 um, 27,969 um2) and int1_sc (249 x 507 um,
+126,560 um2) with the kit's PCells; `make layout` writes the GDS to `build/layout/`. The
+sampling, DAC, integrating and resonator capacitors form one 10 x 9 common-centroid array with
+a ring of dummies, and each index's P and N units are point-symmetric about its centre. The
+input pair and loads of ota1 are common-centroid with dummies. The areas are from
+`signoff run signoff/int1.toml`.
+
+![int1 layout](doc/plots/int1_layout.png)
+
 ## Test mode
 
 TEST high shorts the modulator input to VCM inside `int1_sc`, which also makes TESTB. The
@@ -100,9 +119,11 @@ bitstream mean of cycles 10 to 29 to be within 5 % of FS of zero.
 | What | Command |
 |---|---|
 | run the modulator at tt on transistors and print its figures | `make sdm` |
-| run the project's tests, print the pending list and the whole sign-off | `make check` (this is what CI runs) |
+| run the project's tests, print the pending list, draw the layout and run both sign-off configurations | `make check` (this is what CI runs) |
 | the loop script: coefficients, peaks, SQNR and the DAC mismatch sweep | `make loop` |
 | one bench at every corner | `make corners BENCH=ota1_loop` |
+| the GDS of ota1 and int1_sc | `make layout` |
+| each block's shortest bench at the corner crossings, outside CI | `make crossings` |
 
 The sign-off command `signoff` is a required tool. It comes with the machine, not
 from a registry, and `.ci/run` fails when it or ngspice is missing. Its last line
@@ -116,6 +137,7 @@ everything that failed stands in `signoff/pending`.
 | `circuits/` | one hand-written SPICE subcircuit a block; `int1`, `int2`, `quantizer` and `ricta_sdm` are wiring only |
 | `benches/` | ngspice decks, one a bench, and the post-script of the `sdm` bench |
 | `model/` | the loop script (difference equations, quantizer, SNDR) |
-| `signoff/` | `ricta.toml`, the locked `ricta.limits.toml` and `pending` |
-| `tests/` | pytest tests, planted faults in `tests/faults/` |
+| `signoff/` | `ricta.toml`, the locked `ricta.limits.toml`, `int1.toml` for the drawn integrator, and `pending` |
+| `layout/` | the klayout.db script that draws ota1 and int1_sc |
+| `tests/` | pytest tests, planted faults in `tests/faults/` (the Miller capacitor and a unit wired to its neighbour's switch) |
 | `doc/` | the design review table and notes on design failures |

@@ -17,11 +17,13 @@ A one-point run at 1 MHz reads the nulling resistor's own contribution and the t
 
 ## Results
 
+Schematic, from `signoff sim signoff/ricta.toml noise --corner C` at each corner (int1_sc without its wire-load estimate, see the note on estimated wire loads).
+
 | Corner | kT/C (uV) | OTA in band (uV) | OTA sampled (uV) | input_uvrms (uV) | beta |
 |---|---|---|---|---|---|
-| tt | 12.2 | 8.3 | 17.7 | 23.1 | 0.724 |
-| slow_hot | 13.3 | 10.0 | 20.2 | 26.2 | 0.725 |
-| slow_cold | 11.2 | 7.7 | 20.8 | 24.8 | 0.725 |
-| fast_cold | 11.2 | 6.9 | 16.2 | 20.9 | 0.723 |
+| tt | 12.2 | 7.9 | 17.2 | 22.5 | 0.733 |
+| slow_hot | 13.3 | 9.5 | 19.6 | 25.5 | 0.734 |
+| slow_cold | 11.2 | 7.3 | 19.9 | 24.0 | 0.734 |
+| fast_cold | 11.2 | 6.6 | 15.7 | 20.4 | 0.732 |
 
 The sampled OTA term is above its 12 uV budget line. The loads contribute about as much thermal noise as the input pair (their gm is close to the pair's), and the wideband tail of the second stage and the nulling resistor adds to it. The total stays under the 30 uV limit at every corner.
