@@ -13,9 +13,14 @@ pending:
 	@echo "== signoff/pending (open rows, cells and faults)"
 	@cat signoff/pending
 
+# The drawn integrator's run is printed after the modulator's, and both must pass.
 signoff:
-	signoff run signoff/int1.toml
-	signoff run $(CONFIG)
+	mkdir -p build
+	signoff run signoff/int1.toml > build/int1.signoff.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); modulator=$$?; \
+	wait $$drawn; drawn_status=$$?; \
+	echo "== signoff run signoff/int1.toml"; cat build/int1.signoff.log; \
+	test $$modulator -eq 0 && test $$drawn_status -eq 0
 
 # the modulator at typical on transistors
 sdm:

@@ -17,7 +17,7 @@ A one-point run at 1 MHz reads the nulling resistor's own contribution and the t
 
 ## Results
 
-Schematic, from `signoff sim signoff/ricta.toml noise --corner C` at each corner (int1_sc without its wire-load estimate, see the note on estimated wire loads).
+Schematic, from `signoff sim signoff/ricta.toml noise --corner C` at each corner (int1_sc without its wire-load estimate, which is back in the committed schematic; there fast_cold gave 20.9 uV).
 
 | Corner | kT/C (uV) | OTA in band (uV) | OTA sampled (uV) | input_uvrms (uV) | beta |
 |---|---|---|---|---|---|

@@ -47,7 +47,7 @@ The tightest headroom is at slow_cold, where the input pair has 0.20 V from drai
 
 ## Results
 
-Schematic, all four corners, each column from `signoff sim signoff/ricta.toml BENCH --corner C` with the bench named in the table below. In these runs int1_sc carries no wire-load estimate, because the estimate was taken out of its schematic for LVS (see the note on estimated wire loads). Phase margins are from the integrating-phase loop with the switched-capacitor CMFB, and the crossover is that of the differential loop.
+Schematic, all four corners, each column from `signoff sim signoff/ricta.toml BENCH --corner C` with the bench named in the table below. In these runs int1_sc carried no wire-load estimate. The estimate is back in the schematic (LVS compares a copy without it, see the note on estimated wire loads), so a run on the committed schematic differs slightly; at fast_cold it gave 71.7 dB, 70.8 / 120.3 deg for ota1 and 75.1 / 123.6 deg for ota2. Phase margins are from the integrating-phase loop with the switched-capacitor CMFB, and the crossover is that of the differential loop.
 
 | Corner | ota1 gain (dB) | ota1 PM dm / cm (deg) | ota1 crossover (MHz) | ota2 PM dm / cm (deg) | ota2 crossover (MHz) | int1 settling (ns) | x1 CM error (mV) | input noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|
