@@ -50,8 +50,8 @@ At slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in
 At slow_hot and slow_cold every sdm row is met. At fast_cold the sdm run stops with
 'timestep too small' at 63.9 us, so its rows stand in `signoff/pending` with the figures of
 the other corners. The stop is not a corner effect and its cause is still open
-(doc/notes/sdm-timestep-stop.md). The last clean-clone CI run took 66 minutes of wall time and
-286 core-minutes on 8 cores, set by the four sdm runs.
+(doc/notes/sdm-timestep-stop.md). A clean-clone `.ci/run` of this release took 70 minutes of wall time and
+319 core-minutes on 8 cores (`time bash .ci/run`, empty HOME), set by the four sdm runs.
 
 ![sdm at tt](doc/plots/sdm_tt.png)
 
