@@ -133,7 +133,10 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        rotation (extracted coupling to the top-plate and summing nets equal
        within each index, 1.74 to 1.91 fF).
      - ``tests/test_layout.py`` and ``signoff run signoff/int1.toml``; the
-       loop-script gradient case *to come*.
+       loop-script case reads the unit centres from the layout script, and a
+       0.2 % gradient costs 0.019 dB along x and 0.000 dB along y
+       (``python3 model/loop.py``, model; the same gradient with each N unit
+       moved into its P unit's column costs 5.89 dB).
    * - DR14
      - Near an outer threshold one device of each comparator pair barely
        conducts, so an offset c between the x2 and ladder common modes moves

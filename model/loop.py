@@ -1,4 +1,8 @@
+import itertools
 import os
+import sys
+from functools import lru_cache
+from pathlib import Path
 
 # Pin BLAS to one thread before numpy loads, the run is timed on one core.
 for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -52,14 +56,59 @@ SNDR_FLOOR_DB = 74.0
 DC_BINS = 2                                   # bins 0 and 1 hold the Hann leakage of DC
 SIGNAL_SPAN = 1                               # Hann main lobe of a bin-centred tone
 
+# SEEDED STARTS
+# The quantized loop is chaotic, so one run scatters by about 0.3 dB with any change of
+# trajectory. Losses are taken from the mean noise of several runs started from seeded
+# small states, always the same for the changed and the ideal loop.
+STATES = 8
+STATE_SEED = 1
+STATE_SPREAD_V = 0.05
 
-def quantize(x2):
+# ARRAY GRADIENT
+LAYOUT = Path(__file__).resolve().parent.parent / "layout"
+CI_UNITS = round(CI / CU)
+ARRAY_NAMES = ([f"CUP{k}" for k in range(UNITS)] + [f"CUN{k}" for k in range(UNITS)]
+               + [f"CIP{k}" for k in range(CI_UNITS)] + [f"CIN{k}" for k in range(CI_UNITS)]
+               + ["CGP", "CGN"])
+GRADIENT = 0.002                              # edge to edge of the array
+
+# TRIP POINTS
+TRIP_LOSS_DB = 0.5
+TRIP_PROBE_V = 10e-3                          # sign-pattern search
+TRIP_HIGH_V = 20e-3                           # bisection bracket
+TRIP_STEPS = 10
+SEARCH_STATES = 4
+
+# INPUT OFFSET
+DC_LIMIT_PCT = 1.0                            # DC-accuracy row, share of full scale
+REFERENCE_DROP_PCT = 0.14                     # 100 Ohm reference sources, ladder current
+OFFSET_SHARE = 0.5
+DC_RUN_CYCLES = 20000
+CW = 150e-15                                  # top-plate wiring of int1, per side
+OFFSET_REFERRAL = (UNITS * CU + CG + CW) / (UNITS * CU)
+
+# INT1 OUTPUT RANGE
+VCM_V = 0.6
+SWING_LIMIT_V = 0.6                           # differential peak of each integrator
+OUTPUT_LOW_V = VCM_V - SWING_LIMIT_V / 2      # per side
+OUTPUT_HIGH_V = VCM_V + SWING_LIMIT_V / 2
+
+
+def quantize(x2, thresholds=THRESHOLDS_V):
+    """Comparator count m for x2, against seven thresholds or one row of seven per value of x2."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape[-1:] != (UNITS,) or not np.all(np.isfinite(thresholds)):
+        raise ValueError("thresholds must be finite with shape (..., %d)" % UNITS)
+    return comparator_count(x2, thresholds)
+
+
+def comparator_count(x2, thresholds):
     x2 = np.asarray(x2, dtype=float)
     if not np.all(np.isfinite(x2)):
         raise ValueError("quantizer input contains NaN or infinity")
 
     # A comparator counts only when x2 lies strictly above its threshold.
-    return np.searchsorted(THRESHOLDS_V, x2, side="left")
+    return (x2[..., None] > thresholds).sum(axis=-1)
 
 
 def output_level(codes):
@@ -110,7 +159,7 @@ def draw(seed, unit_f, samples=SAMPLES):
     return units, noise
 
 
-def run_loop(u, levels=None, a1=A1, g=G, noise=None, x1=0.0, x2=0.0):
+def run_loop(u, levels=None, a1=A1, g=G, noise=None, x1=0.0, x2=0.0, thresholds=THRESHOLDS_V):
     """Run the loop on the differential input u (volts), one row per draw.
 
     Returns codes, x1 and x2 per cycle, each of shape (draws, len(u)).
@@ -131,6 +180,11 @@ def run_loop(u, levels=None, a1=A1, g=G, noise=None, x1=0.0, x2=0.0):
     if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(drive)):
         raise ValueError("levels or noise contain NaN or infinity")
 
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.ndim == 2 and thresholds.shape[0] != draws:
+        raise ValueError("need one row of thresholds per draw")
+    quantize(np.zeros(draws), thresholds)
+
     x1 = np.array(np.broadcast_to(x1, (draws,)), dtype=float)
     x2 = np.array(np.broadcast_to(x2, (draws,)), dtype=float)
     codes = np.empty((cycles, draws), dtype=np.int8)
@@ -140,7 +194,7 @@ def run_loop(u, levels=None, a1=A1, g=G, noise=None, x1=0.0, x2=0.0):
     row = np.arange(draws) * (UNITS + 1)
 
     for n in range(cycles):
-        m = quantize(x2)
+        m = comparator_count(x2, thresholds)
         v = flat_levels[row + m]
         codes[n], x1_history[n], x2_history[n] = m, x1, x2
         x1, x2 = (x1 + a1 * (drive[n] - v) - g * x2,
@@ -204,6 +258,216 @@ def sweep(unit_f, draws=DRAWS):
     return np.array([sndr_of(row) for row in codes])
 
 
+# SEEDED SQNR
+
+def start_states(states=STATES, seed=STATE_SEED):
+    rng = np.random.default_rng(seed)
+    return rng.uniform(-STATE_SPREAD_V, STATE_SPREAD_V, (2, states))
+
+
+def mean_sqnr_db(codes, signal_bin=SIGNAL_BIN):
+    """SQNR of the mean in-band noise of several runs of one loop."""
+    sqnr = np.array([sndr_of(row, signal_bin) for row in np.atleast_2d(codes)])
+    return -10 * np.log10(np.mean(10 ** (-sqnr / 10)))
+
+
+def case_sqnr_db(levels=None, a1=A1, g=G, thresholds=THRESHOLDS_V, states=STATES,
+                 samples=SAMPLES, signal_bin=SIGNAL_BIN):
+    """Seeded SQNR at 0.75 FS of one or more loop cases, one value per case.
+
+    levels (..., 8), a1, g and thresholds (..., 7) each give one case or one row per case.
+    """
+    levels = np.atleast_2d(IDEAL_LEVELS_V if levels is None else levels)
+    thresholds = np.atleast_2d(thresholds)
+    a1, g = np.atleast_1d(a1), np.atleast_1d(g)
+    cases = max(levels.shape[0], thresholds.shape[0], a1.size, g.size)
+
+    def rows(value, shape):
+        return np.repeat(np.broadcast_to(value, (cases,) + shape), states, axis=0)
+
+    x1, x2 = start_states(states)
+    codes, _, _ = run_loop(sine(samples, signal_bin), rows(levels, (UNITS + 1,)),
+                           rows(a1, ()), rows(g, ()),
+                           x1=np.tile(x1, cases), x2=np.tile(x2, cases),
+                           thresholds=rows(thresholds, (UNITS,)))
+    return np.array([mean_sqnr_db(block, signal_bin) for block in np.split(codes, cases)])
+
+
+@lru_cache(maxsize=None)
+def ideal_sqnr_db(states=STATES, samples=SAMPLES, signal_bin=SIGNAL_BIN):
+    return case_sqnr_db(states=states, samples=samples, signal_bin=signal_bin)[0]
+
+
+# ARRAY GRADIENT
+
+def layout_plan():
+    """Centres (um, array centre at the origin) of every int1 array unit, and the array span."""
+    if str(LAYOUT) not in sys.path:
+        sys.path.insert(0, str(LAYOUT))
+    import int1
+
+    centres = dict(int1.unit_centres())
+    slots = int1.slot_names()
+    for slot, name in slots.items():
+        if name.startswith(("CI", "CG")):
+            centres[name] = int1.slot_centre(*slot)
+    edges = np.array([int1.slot_centre(*slot) for slot in slots])
+    span = edges.max(axis=0) - edges.min(axis=0) + int1.UNIT
+    return centres, span
+
+
+def gradient_values(centres, span, gradient, axis):
+    """Relative value of every array unit under a linear gradient along axis (0 x, 1 y).
+
+    The value runs from 1 - gradient/2 at one edge of the span to 1 + gradient/2 at the other.
+    """
+    if axis not in (0, 1):
+        raise ValueError("axis must be 0 (x) or 1 (y)")
+    if not np.isfinite(gradient):
+        raise ValueError("gradient must be finite")
+    try:
+        missing = set(ARRAY_NAMES) - set(centres)
+        position = np.array([centres[name] for name in ARRAY_NAMES if name in centres], dtype=float)
+        span = np.array(span, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("centres must map unit names to (x, y) in um: %s" % error) from None
+    if missing:
+        raise ValueError("no centre for %s" % ", ".join(sorted(missing)))
+    if position.shape != (len(ARRAY_NAMES), 2) or not np.all(np.isfinite(position)):
+        raise ValueError("every centre must be a finite (x, y) pair")
+    if span.shape != (2,) or not np.all(span > 0) or not np.all(np.isfinite(span)):
+        raise ValueError("span must be a finite, positive (width, height)")
+    if np.any(np.abs(position) > span / 2):
+        raise ValueError("a unit centre lies outside the array span")
+
+    return dict(zip(ARRAY_NAMES, 1 + gradient * position[:, axis] / span[axis]))
+
+
+def array_coefficients(values):
+    """Int1 DAC levels, a1 and g from relative unit values keyed by array unit name."""
+    cup = np.array([values[f"CUP{k}"] for k in range(UNITS)])
+    cun = np.array([values[f"CUN{k}"] for k in range(UNITS)])
+    cip = np.mean([values[f"CIP{k}"] for k in range(CI_UNITS)])
+    cin = np.mean([values[f"CIN{k}"] for k in range(CI_UNITS)])
+
+    # Each side charges its own Ci, so every unit counts over the Ci of its side.
+    levels, a1 = dac(np.array([cup / cip, cun / cin]))
+    g = G * (values["CGP"] / cip + values["CGN"] / cin) / 2
+    return levels, a1, g
+
+
+def column_pairs(centres):
+    """The drawn centres with each N unit in its P unit's column, mirrored about the x axis only."""
+    moved = dict(centres)
+    for k in range(UNITS):
+        x, y = centres[f"CUP{k}"]
+        moved[f"CUN{k}"] = (x, -y)
+    return moved
+
+
+def level_error_ppm(centres, span, gradient=GRADIENT, axis=0):
+    levels, _, _ = array_coefficients(gradient_values(centres, span, gradient, axis))
+    return 1e6 * np.abs(levels - IDEAL_LEVELS_V).max() / FULL_SCALE_V
+
+
+def gradient_loss_db(centres, span, gradient=GRADIENT, axis=0, states=STATES,
+                     samples=SAMPLES, signal_bin=SIGNAL_BIN):
+    """SQNR at 0.75 FS lost to a linear gradient against the same array without it."""
+    flat = array_coefficients(gradient_values(centres, span, 0.0, axis))
+    tilted = array_coefficients(gradient_values(centres, span, gradient, axis))
+    levels, a1, g = (np.array(pair) for pair in zip(flat, tilted))
+    sqnr = case_sqnr_db(levels, a1, g, states=states, samples=samples, signal_bin=signal_bin)
+    return sqnr[0] - sqnr[1]
+
+
+# TRIP POINTS
+
+def sign_patterns():
+    return np.array(list(itertools.product((-1.0, 1.0), repeat=UNITS)))
+
+
+def checked_pattern(pattern):
+    pattern = np.asarray(pattern, dtype=float)
+    if pattern.shape[-1:] != (UNITS,) or not np.all(np.isin(pattern, (-1.0, 1.0))):
+        raise ValueError("a sign pattern holds %d values of -1 or +1" % UNITS)
+    return pattern
+
+
+def worst_trip_pattern(patterns=None, magnitude=TRIP_PROBE_V, states=SEARCH_STATES,
+                       samples=SAMPLES, signal_bin=SIGNAL_BIN):
+    """The sign pattern of equal trip-point errors that costs the most SQNR at magnitude."""
+    patterns = np.atleast_2d(checked_pattern(sign_patterns() if patterns is None else patterns))
+    sqnr = case_sqnr_db(thresholds=THRESHOLDS_V + magnitude * patterns, states=states,
+                        samples=samples, signal_bin=signal_bin)
+    return patterns[np.argmin(sqnr)]
+
+
+def trip_loss_db(magnitude, pattern, states=STATES, samples=SAMPLES, signal_bin=SIGNAL_BIN):
+    """SQNR at 0.75 FS lost when trip point k moves by pattern[k] * magnitude on x2."""
+    pattern = checked_pattern(pattern)
+    if pattern.ndim != 1 or not (np.isfinite(magnitude) and magnitude >= 0):
+        raise ValueError("need one sign pattern and a finite magnitude of at least 0")
+    sqnr = case_sqnr_db(thresholds=THRESHOLDS_V + magnitude * pattern, states=states,
+                        samples=samples, signal_bin=signal_bin)[0]
+    return ideal_sqnr_db(states, samples, signal_bin) - sqnr
+
+
+def trip_limit_v(pattern, loss_db=TRIP_LOSS_DB, high=TRIP_HIGH_V, steps=TRIP_STEPS,
+                 states=STATES, samples=SAMPLES, signal_bin=SIGNAL_BIN):
+    """Largest trip-point error on x2 found to cost less than loss_db, by bisection."""
+    def loss(magnitude):
+        return trip_loss_db(magnitude, pattern, states, samples, signal_bin)
+
+    if loss(high) < loss_db:
+        raise ValueError("%.1f mV costs less than %.2f dB, widen the bracket" % (1e3 * high, loss_db))
+    low = 0.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if loss(middle) < loss_db:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+# INPUT OFFSET
+
+def window_error_pct(level=DC_LEVEL, cycles=DC_RUN_CYCLES, window=DC_CYCLES):
+    """Worst error of a window mean of the settled loop at a DC input, over every window start."""
+    u = np.full(SETTLE_CYCLES + cycles, level * FULL_SCALE_V)
+    codes, _, _ = run_loop(u)
+    total = np.concatenate(([0.0], np.cumsum(output_level(codes[0, SETTLE_CYCLES:]))))
+    means = (total[window:] - total[:-window]) / window
+    return 100 * np.abs(means - level).max()
+
+
+def offset_limit_mv(window_pct, limit_pct=DC_LIMIT_PCT, reference_pct=REFERENCE_DROP_PCT,
+                    share=OFFSET_SHARE):
+    """Input-referred ota1 offset allowed by the DC-accuracy row, in mV."""
+    if not all(np.isfinite(value) and value >= 0 for value in (window_pct, limit_pct, reference_pct)):
+        raise ValueError("shares of full scale must be finite and not negative")
+    if not 0 < share <= 1:
+        raise ValueError("the offset share must lie in (0, 1]")
+    remainder = limit_pct - reference_pct - window_pct
+    if remainder <= 0:
+        raise ValueError("the window and reference terms already use the whole limit")
+    return 1e3 * share * remainder / 100 * FULL_SCALE_V
+
+
+# INT1 OUTPUT COMMON MODE
+
+def common_mode_limit_mv(x1_peak_v, low=OUTPUT_LOW_V, high=OUTPUT_HIGH_V, vcm=VCM_V):
+    """Shift of x1's common mode from vcm that keeps each side inside low to high, in mV."""
+    if not all(np.isfinite(value) for value in (x1_peak_v, low, high, vcm)):
+        raise ValueError("peak and range must be finite")
+    if x1_peak_v < 0 or not low < vcm < high:
+        raise ValueError("need a peak of at least 0 and low < vcm < high")
+    room = min(high - (vcm + x1_peak_v / 2), (vcm - x1_peak_v / 2) - low)
+    if room <= 0:
+        raise ValueError("the x1 peak alone fills the output range")
+    return 1e3 * room
+
+
 def main():
     u = sine()
 
@@ -255,6 +519,32 @@ def main():
 
     # SETTLING BENCH STEP
     report("int1_step_v", error.max(), 3)
+
+    # ARRAY GRADIENT
+    centres, span = layout_plan()
+    for axis, tag in ((0, "x"), (1, "y")):
+        report("gradient_level_error_%s_ppm" % tag, level_error_ppm(centres, span, axis=axis), 4)
+        report("gradient_loss_%s_db" % tag, gradient_loss_db(centres, span, axis=axis), 3)
+    report("gradient_level_error_x_column_pairs_ppm", level_error_ppm(column_pairs(centres), span), 1)
+    report("gradient_loss_x_column_pairs_db", gradient_loss_db(column_pairs(centres), span), 2)
+
+    # TRIP POINTS
+    pattern = worst_trip_pattern()
+    limit = trip_limit_v(pattern)
+    report("trip_pattern", "".join("+" if sign > 0 else "-" for sign in pattern), None)
+    report("trip_limit_mv", 1e3 * limit, 2)
+    report("trip_loss_at_limit_db", trip_loss_db(limit, pattern), 3)
+    report("trip_loss_at_double_db", trip_loss_db(2 * limit, pattern), 3)
+
+    # INPUT OFFSET
+    window = window_error_pct()
+    offset = offset_limit_mv(window)
+    report("dc_window_worst_pct", window, 3)
+    report("offset_limit_input_mv", offset, 2)
+    report("offset_limit_ota1_mv", offset / OFFSET_REFERRAL, 2)
+
+    # INT1 OUTPUT COMMON MODE
+    report("x1_cm_limit_mv", common_mode_limit_mv(np.abs(x1).max()), 1)
 
 
 if __name__ == "__main__":

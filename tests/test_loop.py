@@ -193,3 +193,220 @@ def test_loop_rejects_bad_input(u):
 def test_loop_rejects_nan_noise():
     with pytest.raises(ValueError):
         loop.run_loop(np.zeros(8), noise=np.full(8, np.nan))
+
+
+# SEEDED RUNS (a quarter of the samples, tone near 2.9 kHz)
+
+SHORT = dict(samples=2**14, signal_bin=37, states=4)
+WORST = [1, 1, -1, -1, -1, 1, 1]
+
+
+def test_quantizer_follows_moved_thresholds():
+    moved = loop.THRESHOLDS_V + 0.01
+    assert loop.quantize(0.005) == 4
+    assert loop.quantize(0.005, moved) == 3
+    assert loop.quantize(0.015, moved) == 4
+    rows = np.stack([loop.THRESHOLDS_V, moved])
+    assert list(loop.quantize([0.005, 0.005], rows)) == [4, 3]
+
+
+def test_quantizer_rejects_bad_thresholds():
+    with pytest.raises(ValueError):
+        loop.quantize(0.1, loop.THRESHOLDS_V[:6])
+    with pytest.raises(ValueError):
+        loop.quantize(0.1, np.where(np.arange(7) == 2, np.nan, loop.THRESHOLDS_V))
+    with pytest.raises(ValueError):
+        loop.run_loop(np.zeros(8), np.tile(loop.IDEAL_LEVELS_V, (2, 1)), thresholds=np.tile(loop.THRESHOLDS_V, (3, 1)))
+
+
+def test_seeded_cases_share_their_starts():
+    same = loop.case_sqnr_db(thresholds=np.tile(loop.THRESHOLDS_V, (2, 1)), **SHORT)
+    assert same[0] == same[1]
+    assert loop.ideal_sqnr_db(4, 2**14, 37) == same[0]
+
+
+# ARRAY GRADIENT
+
+@pytest.fixture(scope="module")
+def plan():
+    return loop.layout_plan()
+
+
+def test_layout_plan_known_answer(plan):
+    centres, span = plan
+    assert sorted(centres) == sorted(loop.ARRAY_NAMES) and len(centres) == 56
+    assert centres["CUP0"] == pytest.approx((-77.0, -30.0))
+    assert span == pytest.approx([9 * 22.0 + 18.26, 8 * 30.0 + 18.26])
+
+
+def test_gradient_values_known_answer(plan):
+    centres, span = plan
+    values = loop.gradient_values(centres, span, 0.002, 0)
+    assert values["CUP0"] == pytest.approx(1 + 0.002 * -77.0 / span[0])
+    assert values["CUN0"] == pytest.approx(1 + 0.002 * 77.0 / span[0])
+    along_y = loop.gradient_values(centres, span, 0.002, 1)
+    assert along_y["CUP0"] == pytest.approx(1 - 0.002 * 30.0 / span[1])
+
+
+def test_each_unit_counts_over_the_ci_of_its_side():
+    values = dict.fromkeys(loop.ARRAY_NAMES, 1.0)
+    values.update({f"CIP{k}": 1.01 for k in range(20)}, CUP0=1.1, CGP=1.1)
+    levels, a1, g = loop.array_coefficients(values)
+    assert a1 == pytest.approx(loop.A1 * (7.1 / 1.01 + 7) / 14)
+    assert g == pytest.approx(loop.G * (1.1 / 1.01 + 1) / 2)
+    assert levels[0] == pytest.approx(-0.8) and levels[7] == pytest.approx(0.8)
+
+
+def test_zero_gradient_costs_nothing(plan):
+    assert loop.gradient_loss_db(*plan, gradient=0.0, **SHORT) == 0.0
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+def test_drawn_array_cancels_a_gradient(plan, axis):
+    levels, a1, g = loop.array_coefficients(loop.gradient_values(*plan, 0.002, axis))
+    assert np.abs(levels - loop.IDEAL_LEVELS_V).max() < 1e-7
+    assert a1 == pytest.approx(loop.A1, rel=1e-7) and g == pytest.approx(loop.G, rel=1e-7)
+
+
+def test_column_pairs_lose_to_a_gradient(plan):
+    centres, span = plan
+    paired = loop.column_pairs(centres)
+    assert paired["CUN3"] == (centres["CUP3"][0], -centres["CUP3"][1])
+    levels, _, _ = loop.array_coefficients(loop.gradient_values(paired, span, 0.002, 0))
+    assert np.abs(levels - loop.IDEAL_LEVELS_V).max() > 1e-4
+    drawn = loop.gradient_loss_db(centres, span, axis=0, **SHORT)
+    assert loop.gradient_loss_db(paired, span, axis=0, **SHORT) > drawn + 2.0
+
+
+@pytest.mark.parametrize("change", [
+    lambda c: c.pop("CIN3"),
+    lambda c: c.pop("CUP6"),
+    lambda c: c.update(CGP=(np.nan, 0.0)),
+    lambda c: c.update(CUN2=(1.0,)),
+    lambda c: c.update(CIP0="far"),
+    lambda c: c.update(CIP0=None),
+    lambda c: c.update(CUP1=(500.0, 0.0)),
+])
+def test_gradient_rejects_bad_centres(plan, change):
+    centres, span = plan
+    centres = dict(centres)
+    change(centres)
+    with pytest.raises(ValueError):
+        loop.gradient_values(centres, span, 0.002, 0)
+
+
+def test_gradient_rejects_bad_span_and_axis(plan):
+    centres, span = plan
+    with pytest.raises(ValueError):
+        loop.gradient_values(centres, [span[0]], 0.002, 0)
+    with pytest.raises(ValueError):
+        loop.gradient_values(centres, span, 0.002, 2)
+    with pytest.raises(ValueError):
+        loop.gradient_values(centres, span, np.nan, 0)
+
+
+# TRIP POINTS
+
+def test_trip_error_of_zero_costs_nothing():
+    assert loop.trip_loss_db(0.0, WORST, **SHORT) == 0.0
+
+
+def test_common_trip_offset_is_shaped():
+    # A shift of every trip point alike is a quantizer offset inside the loop.
+    common = loop.trip_loss_db(0.01, np.ones(7), **SHORT)
+    assert loop.trip_loss_db(0.01, WORST, **SHORT) > common + 1.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pattern_search_finds_the_worst_in_either_order(order):
+    candidates = np.array([np.ones(7), WORST])[::order]
+    found = loop.worst_trip_pattern(candidates, samples=2**14, signal_bin=37, states=2)
+    assert list(found) == WORST
+
+
+def test_trip_limit_in_range_and_doubled_costs_more():
+    limit = loop.trip_limit_v(WORST, steps=6, **SHORT)
+    assert 1e-3 < limit < 8e-3
+    assert loop.trip_loss_db(limit, WORST, **SHORT) < 0.5
+    assert loop.trip_loss_db(2 * limit, WORST, **SHORT) > 0.5
+
+
+@pytest.mark.parametrize("pattern, magnitude", [
+    ([1, 1, -1, -1, -1, 1], 0.003),
+    ([1, 1, -1, 0.5, -1, 1, 1], 0.003),
+    ([1, 1, -1, np.nan, -1, 1, 1], 0.003),
+    (WORST, -0.003),
+    (WORST, np.nan),
+])
+def test_trip_loss_rejects_bad_input(pattern, magnitude):
+    with pytest.raises(ValueError):
+        loop.trip_loss_db(magnitude, pattern, **SHORT)
+
+
+def test_trip_limit_needs_a_bracket():
+    with pytest.raises(ValueError):
+        loop.trip_limit_v(WORST, high=1e-4, steps=2, **SHORT)
+
+
+# INPUT OFFSET
+
+@pytest.mark.parametrize("offset", [2e-3, -1e-3])
+def test_input_offset_moves_the_mean(offset):
+    u = np.full(12000, 0.4)
+    shifted = loop.run_loop(u + offset)[0][0, 2000:]
+    plain = loop.run_loop(u)[0][0, 2000:]
+    moved = (loop.output_level(shifted).mean() - loop.output_level(plain).mean()) * 0.8
+    assert moved == pytest.approx(offset * loop.stf_dc_gain(), abs=0.05e-3)
+
+
+def test_window_error_counts_the_stf_gain():
+    # The resonator leaves a DC gain of 0.99687, 0.157 % of FS at 0.5 FS, and a 200-cycle
+    # window resolves 2/7/200 = 0.143 %.
+    window = loop.window_error_pct(cycles=4000)
+    assert 0.157 < window < 0.6
+    assert window / (100 * 2 / 7 / 200) == pytest.approx(round(window / (100 * 2 / 7 / 200)), abs=1e-6)
+
+
+def test_offset_limit_known_answer():
+    assert loop.offset_limit_mv(0.36) == pytest.approx(0.5 * 0.5 / 100 * 800)
+    assert loop.offset_limit_mv(0.36, share=1.0) == pytest.approx(4.0)
+    assert loop.OFFSET_REFERRAL == pytest.approx(1.049, abs=5e-4)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(window_pct=np.nan),
+    dict(window_pct=-0.1),
+    dict(window_pct=0.9),
+    dict(window_pct=0.3, share=0.0),
+    dict(window_pct=0.3, share=1.5),
+])
+def test_offset_limit_rejects_bad_input(arguments):
+    with pytest.raises(ValueError):
+        loop.offset_limit_mv(**arguments)
+
+
+# INT1 OUTPUT COMMON MODE
+
+def test_common_mode_limit_known_answer():
+    assert loop.common_mode_limit_mv(0.5) == pytest.approx(50.0)
+    assert loop.common_mode_limit_mv(0.0) == pytest.approx(300.0)
+
+
+@pytest.mark.parametrize("low, high", [(0.25, 0.9), (0.3, 0.95)])
+def test_common_mode_limit_takes_the_tighter_side(low, high):
+    assert loop.common_mode_limit_mv(0.5, low, high) == pytest.approx(50.0)
+
+
+def test_common_mode_limit_holds_the_loop_outputs():
+    _, x1, _ = loop.run_loop(loop.sine())
+    limit = loop.common_mode_limit_mv(np.abs(x1).max()) / 1e3
+    for shift, inside in ((limit, True), (-limit, True), (2 * limit, False), (-2 * limit, False)):
+        sides = np.concatenate([0.6 + shift + x1[0] / 2, 0.6 + shift - x1[0] / 2])
+        assert (sides.min() >= 0.3 - 1e-12 and sides.max() <= 0.9 + 1e-12) == inside
+
+
+@pytest.mark.parametrize("peak, low, high", [(np.nan, 0.3, 0.9), (-0.1, 0.3, 0.9), (0.6, 0.3, 0.9),
+                                             (0.5, 0.9, 0.3), (0.5, 0.3, np.inf)])
+def test_common_mode_limit_rejects_bad_input(peak, low, high):
+    with pytest.raises(ValueError):
+        loop.common_mode_limit_mv(peak, low, high)
