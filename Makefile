@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/ricta.toml
 
-.PHONY: check test signoff pending sdm loop corners layout crossings
+.PHONY: check test signoff pending sdm loop corners layout crossings probe
 
 # project tests, the pending list, then the whole sign-off
 check: test pending layout signoff
@@ -43,3 +43,9 @@ layout:
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) benches/crossings.py --jobs 1
+
+# Newton-iterate probe for ngspice's OSDI devices, e.g.
+# PROBE_FROM=11.9e-6 PROBE_VMAX=1.5 LD_PRELOAD=build/osdi_probe.so ngspice -b run.sp
+probe:
+	mkdir -p build
+	$(CC) -Wall -O2 -shared -fPIC -o build/osdi_probe.so tools/osdi_probe.c -ldl

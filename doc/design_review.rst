@@ -158,8 +158,12 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        P1D and PC edge. The node that ngspice names is only the first
        unconverged node in its order, and Newton fails across the circuit.
      - high
-     - *Open.* Neither the MIM series resistor nor the poly-resistor model is
-       the only cause, and gmin, rshunt and tolerances only move the stop.
+     - *Open.* A preload probe traced each stop to one Newton solve that
+       fails or is rejected at a regenerative node (the comparator latches or
+       the clkgen P2 path). The kit's PSP model has no Newton limiting, and
+       ngspice restarts a failed OSDI solve from its last iterate, so no
+       smaller step recovers. gmin, rshunt, tolerances and breakpoint grids
+       only move the stop.
      - ``doc/notes/sdm-timestep-stop.md``; the fast_cold ``sdm`` rows and
        ``sdm_stop`` in ``signoff/pending``.
    * - DR17

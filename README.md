@@ -49,8 +49,11 @@ At slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in
 165 ns. The sdm run takes 45 to 60 minutes of one core at each corner.
 At slow_hot and slow_cold every sdm row is met. At fast_cold the sdm run stops with
 'timestep too small' at 63.9 us, so its rows stand in `signoff/pending` with the figures of
-the other corners. The stop is not a corner effect and its cause is still open
-(doc/notes/sdm-timestep-stop.md). A clean-clone `.ci/run` of this release took 70 minutes of wall time and
+the other corners. The stop is not a corner effect. It starts where a Newton solve at a
+regenerative node (the comparator latches, the clock generator's P2 path) fails or is rejected:
+the kit's PSP model has no Newton limiting, and ngspice restarts a failed OSDI solve from its last
+iterate, so no smaller step recovers. How to avoid it without doubling the run time is still
+open (doc/notes/sdm-timestep-stop.md). A clean-clone `.ci/run` of this release took 70 minutes of wall time and
 319 core-minutes on 8 cores (`time bash .ci/run`, empty HOME), set by the four sdm runs.
 
 ![sdm at tt](doc/plots/sdm_tt.png)
@@ -124,6 +127,7 @@ bitstream mean of cycles 10 to 29 to be within 5 % of FS of zero.
 | one bench at every corner | `make corners BENCH=ota1_loop` |
 | the GDS of ota1 and int1_sc | `make layout` |
 | each block's shortest bench at the corner crossings, outside CI | `make crossings` |
+| the Newton-iterate probe for ngspice's OSDI devices, used in the sdm stop note | `make probe` |
 
 The sign-off command `signoff` is a required tool. It comes with the machine, not
 from a registry, and `.ci/run` fails when it or ngspice is missing. Its last line
@@ -139,5 +143,6 @@ everything that failed stands in `signoff/pending`.
 | `model/` | the loop script (difference equations, quantizer, SNDR) |
 | `signoff/` | `ricta.toml`, the locked `ricta.limits.toml`, `int1.toml` for the drawn integrator, and `pending` |
 | `layout/` | the klayout.db script that draws ota1 and int1_sc |
+| `tools/` | a preload probe that logs ngspice's OSDI instances whose Newton iterates leave the supply range (diagnosis only, not used by CI) |
 | `tests/` | pytest tests, planted faults in `tests/faults/` (the Miller capacitor and a unit wired to its neighbour's switch) |
 | `doc/` | the design review table and notes on design failures |

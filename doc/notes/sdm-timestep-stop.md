@@ -1,28 +1,45 @@
 # Whole-modulator run: the 'timestep too small' stop
 
-The sdm run stops now and then with 'timestep too small', always right at a CLK edge or about 9.5 ns after a CLK rise, where P1D and PC rise, with the circuit quasi-static just before. Newton then fails at every step size down to 1e-20 s. The cause is not found yet. What follows is what was run and what it rules out.
+The sdm run stops now and then with 'timestep too small', always at a CLK edge or a few nanoseconds after one, where P1D, P2D and PC switch. Newton then fails at every step size down to 1e-20 s. The node that ngspice names (vrefp) is only the first unconverged node in its own order. We now know how the stop happens and which blocks it starts in, but not yet how to avoid it at a run time near 25 minutes a corner.
 
-## The reported node is not the node at fault
+## How the stop happens
 
-ngspice names the first node in its own node order that failed the convergence test, and vrefp is the first node of the sdm deck that no source fixes. We reran one stopping case (tt, -0.75 FS, reltol = 1e-3, stop at 4.20 us in the supply ramp) with the instance order changed. The run stopped at the same time and named `xdut.xint2.xsc.tpp` with int2 listed first, `xdut.xquant.tap1` with the quantizer listed first and `ibias` (at 29.5 us) with the bias block first. In each case the very first free node of the block listed first was unconverged, so Newton fails across the whole circuit at that point, not at the reference node. The poly resistors print warnings of internal voltages above their vmax during the failing steps, so the Newton iterates leave the supply range.
+We built a small preload probe (`tools/osdi_probe.c`, `make probe`) that wraps the evaluation of every OSDI instance and prints each new time point and every instance whose Newton iterate puts a terminal above a given voltage. It only reads, and a run with it follows the same trajectory and stops at the same time as without it. Three stopping runs were traced with it.
 
-## Ruled out
+| Run | Stop | Failing step | Where the iterates leave the rails |
+|---|---|---|---|
+| tt, -0.75 FS, reltol = 1e-3 | 11.958 us, 4.7 ns after a CLK fall | a 1.0 ns step across P1D and PC falling ended after 15 iterations, well inside the iteration limit, so it converged and was rejected for its truncation error; the retry 0.45 ns later than the last accepted point diverged | comparators, front latch and output buffers, up to 4e8 V |
+| tt, 0.75 FS sine, reltol = 1e-3, supply ramp | 5.356 us | a 0.67 ns step while the comparators regenerate slowly at 0.64 V supply | comparators, op, on, sp, sn and tail, 5 to 18 V |
+| tt, 0.5 FS, reltol = 1e-3, trtol = 1 | 23.281 us, at a CLK rise | the first step after the CLK breakpoint, 1 ns across the whole CLK ramp, after a 9.8 ns step | clkgen P2 path (NOR gate, a2, P2 driver, P2D delay chain), 5 to 50 V, oscillating for 40 iterations |
+| slow_cold, 0.5 FS, reltol = 1e-3, breakpoint grid | 39.688 us, at a CLK rise | the first step after the CLK breakpoint, only 0.1 ns, after a 4.9 ns step | the same clkgen P2 path, up to 113 V, then int2's OTA and CMFB switches |
 
-Each case is the sdm deck run directly in ngspice at tt, reltol = 1e-3, with only the change named.
+Two facts turn one bad Newton solve into a stop.
 
-| Change | Inputs | Result |
-|---|---|---|
-| none | 0.5, -0.75 FS DC, 0.75 FS sine at 10 kHz | stops at 17.03, 80.3, 25.6 and 18.6 us |
-| gmin = 1e-11 | 0.5 FS | stops at 17.03 us |
-| rshunt = 1e12 | 0.5 FS | stops at 21.33 us (CLK fall) |
-| method = trap | 0.5 FS | stops at 7.67 us |
-| default abstol and vntol | 0.5 FS | runs to 45 us, stop not tried further |
-| ladder of ideal resistors | 0.5, -0.75 FS, sine | stops in two of four runs |
-| every rppd and rhigh ideal | 0.5 FS | stops at 20.95 us |
-| every MIM without its 55 mOhm series resistor | 0.5 FS, sine | stops in one of two runs |
+- PSP 103 as compiled for ngspice has no Newton limiting. The kit's Verilog-A source contains no `$limit`, so a MOSFET's terminal voltages may move by any amount between iterations, unlike the built-in models with their own voltage limiting. Regenerative nodes (the comparator latches and the clkgen's cross-coupled phase gates) are where a large step lets the iterates run away.
+- ngspice evaluates OSDI devices at the last iterate on every try (read in the source of ngspice's OSDI load routine, which hands the models the last iterate in every mode). Built-in devices extrapolate from the accepted states when a step is retried, but an OSDI device starts a retried step from where the failed or rejected solve ended. Once the iterates have left the rails, every smaller step starts there and fails too.
 
-Each change moves the stop or lets one run through, because the trajectory of a chaotic loop changes with any change to the deck, but none removes it. The plain capacitors rule out the MIM series resistor, and the ideal resistors rule out the poly-resistor model as the only cause.
+The second fact also explains why the stop is so sensitive to the trajectory and why no tolerance removed it: a single failed or rejected solve at a regenerative event is enough, and any change to the deck moves where that happens.
 
-## Run time
+## What was tried
 
-The sign-off settings (reltol = 1e-4, gear, the sdm deck's abstol = 1e-10, vntol = 1e-5, itl4 = 40) took 46 minutes for the whole tt run with other runs on the machine, 687 time points a cycle over 263 cycles (`signoff sim signoff/ricta.toml sdm --corner tt`, schematic): mean error 0.0000 %, int1 peak 0.4101 V, int2 peak 0.4811 V, start-up 9.764 mV, supply 211.73 uA. A 20-cycle probe after the ramp took 692 points a cycle at reltol = 1e-4 and 310 at reltol = 1e-3, about half the time. At reltol = 1e-3 every input tried stopped within 80 us, so the tolerance stays at 1e-4 until the stop is mended, and the run stays at about 50 minutes a corner.
+Each run is the sdm deck run directly in ngspice, with only the change named. Points are accepted time points a clock cycle, including the supply ramp.
+
+| Change | Runs | Result | Points a cycle |
+|---|---|---|---|
+| none (reltol = 1e-4, sign-off settings) | 4 corners, 0.5 FS | 3 through 205 us, fast_cold stopped at 63.9 us | 687 |
+| reltol = 1e-3 | 0.5, -0.75 FS DC, 0.75 FS sine | all stopped within 80 us | 310 |
+| gmin = 1e-11, rshunt = 1e12, method = trap, ideal resistors, MIM without series resistor | 0.5 FS and others | each moved the stop | |
+| reltol = 1e-3, itl4 = 100, KLU, pivrel = 1e-2, bypass = 0 | -0.75 FS | itl4, pivrel and bypass stopped at the same 11.958 us, KLU at 20.9 us | |
+| reltol = 1e-3, breakpoints every 2 ns from 2 to 16 ns after each CLK edge | 0.5, +-0.75 FS DC, sine, 100 us | +-0.75 FS through, 0.5 FS and sine stopped at 62.7 and 63.9 us | 354 |
+| reltol = 1e-3, breakpoints every 0.5 ns from 1 to 17 ns after each CLK edge | 0.5 FS, sine | 0.5 FS through 100 us, sine stopped in the ramp at 5.36 us | 541 |
+| reltol = 1e-3, chgtol = 1e-16 | -0.75, 0.5 FS | -0.75 FS through 30 us, 0.5 FS stopped at 23.28 us | 640 |
+| reltol = 1e-3, trtol = 1 | 0.5, +-0.75 FS DC, sine, 100 us | +-0.75 FS and sine through, 0.5 FS stopped at 23.28 us | 608 |
+| reltol = 1e-3, default abstol and vntol, breakpoints every 0.1 ns on the CLK ramps and every 0.5 ns to 20 ns after each edge (60 ns in the ramp) | 4 corners at 0.5 FS, tt at +-0.75 FS and sine, 205 us | every 0.5 FS run stopped (tt 74.8 us, slow_hot 115.5 us, slow_cold 39.7 us, fast_cold 126.4 us) | |
+
+The stops at a CLK rise after a long quiet step happened even with a 0.1 ns first step, so a finer grid alone does not remove them. What makes the first step after a long step fail in a circuit that has not yet started to switch is the open question, and it is where the work goes next.
+
+## Where the run time goes
+
+ngspice's rusage for the traced tt run at reltol = 1e-3 (12 us): 112 s of analysis, of which 98.5 s loading the 688 PSP and 36 poly-resistor instances, 8.8 s factoring and 2.4 s solving. About 88 % of the time is device evaluation, so the run time follows the number of Newton iterations, about 4.6 a time point. About 90 % of the points fall within 20 ns of a CLK edge.
+
+The sign-off settings (reltol = 1e-4, gear, the deck's abstol = 1e-10, vntol = 1e-5) took 46 minutes for the whole tt run (`signoff sim signoff/ricta.toml sdm --corner tt`, schematic, 180,654 points over 263 cycles): mean error 0.0000 %, int1 peak 0.4101 V, int2 peak 0.4811 V, start-up 9.764 mV, supply 211.73 uA. No setting above that both runs through and halves the points was found, so the sdm bench keeps its settings.
