@@ -53,8 +53,9 @@ the other corners. The stop is not a corner effect. It starts where a Newton sol
 regenerative node (the comparator latches, the clock generator's P2 path) fails or is rejected:
 the kit's PSP model has no Newton limiting, and ngspice restarts a failed OSDI solve from its last
 iterate, so no smaller step recovers. How to avoid it without doubling the run time is still
-open (doc/notes/sdm-timestep-stop.md). A clean-clone `.ci/run` of this release took 70 minutes of wall time and
-319 core-minutes on 8 cores (`time bash .ci/run`, empty HOME), set by the four sdm runs.
+open (doc/notes/sdm-timestep-stop.md). A clean-clone `.ci/run` of this release took 72 minutes of wall time and
+312 core-minutes on 8 cores (`/usr/bin/time -v bash .ci/run`, empty HOME, with two other
+ngspice runs at low priority on the machine), set by the sdm runs of 50 to 53 minutes.
 
 ![sdm at tt](doc/plots/sdm_tt.png)
 
