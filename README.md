@@ -55,7 +55,7 @@ the kit's PSP model has no Newton limiting, and ngspice restarts a failed OSDI s
 iterate, so no smaller step recovers. How to avoid it without doubling the run time is still
 open (doc/notes/sdm-timestep-stop.md). A clean-clone `.ci/run` of this release took 72 minutes of wall time and
 312 core-minutes on 8 cores (`/usr/bin/time -v bash .ci/run`, empty HOME, with two other
-ngspice runs at low priority on the machine), set by the sdm runs of 50 to 53 minutes.
+ngspice runs at low priority on the machine), set by the sdm runs of 54 to 58 minutes.
 
 ![sdm at tt](doc/plots/sdm_tt.png)
 
