@@ -36,13 +36,22 @@ Each run is the sdm deck run directly in ngspice, with only the change named. Po
 | reltol = 1e-3, trtol = 1 | 0.5, +-0.75 FS DC, sine, 100 us | +-0.75 FS and sine through, 0.5 FS stopped at 23.28 us | 608 |
 | reltol = 1e-3, default abstol and vntol, breakpoints every 0.1 ns on the CLK ramps and every 0.5 ns to 20 ns after each edge (60 ns in the ramp) | 4 corners at 0.5 FS, tt at +-0.75 FS and sine, 205 us | the sine ran through, every other run stopped at a CLK rise (tt 74.8 us, slow_hot 115.5 us, slow_cold 39.7 us, fast_cold 126.4 us, -0.75 FS 189.7 us, +0.75 FS 202.2 us) | 690 |
 | reltol = 1e-3, default abstol and vntol, breakpoints 2, 1, 0.7 and 0.2 ns before each CLK edge | 4 corners at 0.5 FS, tt at -0.75 FS and sine, 205 us | no stop at a CLK edge; stops at PC edges (tt 59.6 us, slow_hot 11.2 us, slow_cold 15.5 us, fast_cold 33.8 us, sine 58.1 us); -0.75 FS was stopped unfinished | |
-| reltol = 1e-3, trtol = 1 and the breakpoints before each CLK edge | 0.5 FS at tt, 100 us; 0.5 FS at slow_cold and fast_cold, 205 us | all through (trtol = 1 alone stopped the tt run at a CLK rise) | 665, 667, 698 |
+| reltol = 1e-3, trtol = 1 and the breakpoints before each CLK edge | 0.5 FS at every corner, and -0.75 FS, +0.75 FS and a 0.75 FS sine at tt, 205 us each (a 100 us tt run before) | all eight through (trtol = 1 alone stopped the tt run at a CLK rise) | 641 to 698 |
 
 The stops at a CLK rise after a long quiet step happened even with a 0.1 ns first step, but breakpoints just before each CLK edge, which keep the step short as the edge arrives, removed that family in every run. The stops at the PC edges (the comparators deciding and being precharged) remain, and trtol = 1 removed them in three of four runs. The combination of both ran through once, at about the point count of the sign-off settings, so it would make the run robust but not faster. Why the first step after a long step fails in a circuit that has not yet started to switch is still open.
 
 The slow_cold run with that combination gave, against the sign-off run at the same corner (reltol = 1e-4, schematic): mean error 0.0000 % against 0.1429 % (one code step of the window), int1 peak 0.4134 V against 0.4081 V, int2 peak 0.4621 V against 0.4521 V, start-up 8.608 mV against 8.650 mV, supply 199.22 uA against 199.21 uA, and test-mode mean 0.0000 % against 1.4286 %. The int2 peak differs by 2.2 %, just over the 2 % we allow for a chaotic bitstream. It took 4.45 Newton iterations a point.
 
-The fast_cold run with the same combination is the first whole sdm run at that corner: mean error 0.0000 %, int1 peak 0.3968 V, int2 peak 0.4909 V, start-up 22.361 mV, supply 216.63 uA and test-mode mean 1.4286 % (deck run directly in ngspice, schematic, 183,664 points, 4.48 iterations a point). The sdm bench does not use this setting yet, because it has not been run at tt and slow_hot or at the other inputs.
+The fast_cold run with the same combination is the first whole sdm run at that corner: mean error 0.0000 %, int1 peak 0.3968 V, int2 peak 0.4909 V, start-up 22.361 mV, supply 216.63 uA and test-mode mean 1.4286 % (deck run directly in ngspice, schematic, 183,664 points, 4.48 iterations a point). At tt and slow_hot the same setting matched the sign-off run within the bounds we set for a chaotic bitstream (the same mean, peaks within 1.0 %, supply within 0.01 %):
+
+| Corner | Mean error | int1 peak | int2 peak | Start-up | Supply | Test-mode mean |
+|---|---|---|---|---|---|---|
+| tt | 0.0000 % | 0.4096 V | 0.4761 V | 9.709 mV | 211.72 uA | 0.0000 % |
+| slow_hot | 0.0000 % | 0.4232 V | 0.4606 V | 10.913 mV | 207.95 uA | 0.0000 % |
+
+At tt with -0.75 FS, +0.75 FS and the 0.75 FS sine the bitstream means of the DC inputs were -0.749 and +0.750 of FS, int1 peaked at 0.550, 0.553 and 0.552 V and int2 at 0.619, 0.625 and 0.613 V. So int2 goes above 0.6 V at 0.75 FS, as the design review found (DR15).
+
+Each of these runs took about as many points as the sign-off settings, so the setting makes the run go through but not faster. The sdm bench does not use it yet: it was found at the end of this work, and the bench change needs its own sign-off run.
 
 ## Where the run time goes
 
