@@ -94,12 +94,16 @@ OUTPUT_LOW_V = VCM_V - SWING_LIMIT_V / 2      # per side
 OUTPUT_HIGH_V = VCM_V + SWING_LIMIT_V / 2
 
 
-def quantize(x2, thresholds=THRESHOLDS_V):
-    """Comparator count m for x2, against seven thresholds or one row of seven per value of x2."""
+def checked_thresholds(thresholds):
     thresholds = np.asarray(thresholds, dtype=float)
     if thresholds.shape[-1:] != (UNITS,) or not np.all(np.isfinite(thresholds)):
         raise ValueError("thresholds must be finite with shape (..., %d)" % UNITS)
-    return comparator_count(x2, thresholds)
+    return thresholds
+
+
+def quantize(x2, thresholds=THRESHOLDS_V):
+    """Comparator count m for x2, against seven thresholds or one row of seven per value of x2."""
+    return comparator_count(x2, checked_thresholds(thresholds))
 
 
 def comparator_count(x2, thresholds):
@@ -180,10 +184,9 @@ def run_loop(u, levels=None, a1=A1, g=G, noise=None, x1=0.0, x2=0.0, thresholds=
     if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(drive)):
         raise ValueError("levels or noise contain NaN or infinity")
 
-    thresholds = np.asarray(thresholds, dtype=float)
-    if thresholds.ndim == 2 and thresholds.shape[0] != draws:
+    thresholds = checked_thresholds(thresholds)
+    if thresholds.ndim > 2 or (thresholds.ndim == 2 and thresholds.shape[0] != draws):
         raise ValueError("need one row of thresholds per draw")
-    quantize(np.zeros(draws), thresholds)
 
     x1 = np.array(np.broadcast_to(x1, (draws,)), dtype=float)
     x2 = np.array(np.broadcast_to(x2, (draws,)), dtype=float)
