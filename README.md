@@ -19,10 +19,8 @@ and the loop is stable to 0.75 of full scale.
 ## Results at typical
 
 Every figure below is from the schematic, simulated in ngspice with the kit's models at tt
-(1.2 V, 27 C) by the sign-off run `signoff run signoff/ricta.toml` of the previous release,
-the same command that CI runs. The block benches have since been rebuilt on one shared
-integrating-phase network, which moved no figure by more than 0.2 ns or 0.04 deg on the same
-circuits (doc/notes/ota-design.md). The run name in the last column is the bench. Rows marked
+(1.2 V, 27 C) by the sign-off run `signoff run signoff/ricta.toml` in the clean-clone `.ci/run`
+of this release, the same command that CI runs. The run name in the last column is the bench. Rows marked
 pending are listed in `signoff/pending`.
 
 | Row | Limit | tt | Bench |
@@ -46,7 +44,7 @@ passes DRC, LVS and extraction; on the extracted ota1 and int1_sc the largest ch
 settles in 106 ns at tt (`signoff sim` of int1_settle on the extracted cells) against 85 ns on
 the schematic. The loop benches in `signoff/ricta.toml` still simulate the schematics.
 At slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in
-165 ns. The sdm run takes 45 to 60 minutes of one core at each corner.
+166 ns (same run, schematic). The sdm run takes 45 to 60 minutes of one core at each corner.
 At slow_hot and slow_cold every sdm row is met. At fast_cold the sdm run stops with
 'timestep too small' at 63.9 us, so its rows stand in `signoff/pending` with the figures of
 the other corners. The stop is not a corner effect. It starts where a Newton solve at a
