@@ -28,10 +28,16 @@ rib ibias_src 0 10meg
 * ammeter oriented like a supply, negative while IBIAS flows into the pin
 vibias ibias ibias_src 0
 
-* INPUT, 0.5 FS DC
-vinp_src vinp_in 0 pwl(0 0 {tramp} 0.8)
+* INPUT
+* level is the input's share of full scale (0.8 V differential), held from the end of the
+* ramp, or the peak of a sine of sine_hz that starts there. make sdm_inputs sets both.
+.param level = 0.5
+.param sine_hz = 0
+.csparam level = {level}
+.csparam sine_hz = {sine_hz}
+bvinp vinp_in 0 v = 0.6*min(time/{tramp}, 1) + {0.4*level}*({sine_hz} > 0 ? sin(6.283185307*{sine_hz}*max(time - {tramp}, 0)) : min(time/{tramp}, 1))
 rinp vinp_in vinp 1k
-vinn_src vinn_in 0 pwl(0 0 {tramp} 0.4)
+bvinn vinn_in 0 v = 0.6*min(time/{tramp}, 1) - {0.4*level}*({sine_hz} > 0 ? sin(6.283185307*{sine_hz}*max(time - {tramp}, 0)) : min(time/{tramp}, 1))
 rinn vinn_in vinn 1k
 
 * CLOCK AND TEST
@@ -52,9 +58,25 @@ XCQ5 q5 0 cap_cmim w=2.58u l=2.58u
 XCQ6 q6 0 cap_cmim w=2.58u l=2.58u
 
 * Newton tolerances for this long run. With the defaults (1 pA, 1 uV) and 10 iterations a
-* time point, runs stopped with 'timestep too small' at node vrefp right after a CLK rise,
-* at 84 us (tt), 82 us (fast_cold) and 172 us (slow_cold), each at a different edge.
-.option abstol=1e-10 vntol=1e-5 itl4=40
+* time point, runs stopped with 'timestep too small' at node vrefp right after a CLK rise.
+*
+* Why runs stopped (doc/notes/sdm-timestep-stop.md): one Newton solve that failed or was
+* rejected for its truncation error at a regenerative node (the comparator latches as PC
+* moves, or the clkgen P2 path on the first step after a long quiet step into a CLK edge).
+* The kit's PSP has no Newton limiting and ngspice retries an OSDI solve from its last
+* iterate, so once the iterates left the rails no smaller step came back.
+* Two changes keep that first bad solve from happening:
+* - breakpoints 2, 1, 0.7, 0.2 and 0.1 ns before every CLK edge (the corners of the two
+*   pulses below; vpre2 also adds two 10 ns after it), so the step is short when the edge
+*   arrives instead of a 5 to 10 ns step ending on the ramp;
+* - trtol = 1 (default 7), so the truncation-error estimate keeps the steps through the
+*   latch decisions short enough that Newton converges the first time.
+* With them reltol = 1e-3 is enough (the sign-off default 1e-4 took as many points).
+vpre1 pre1 0 pulse(0 1 {tdclk-2n} 1n 0.5n 0.3n {tclk/2})
+rpre1 pre1 0 1meg
+vpre2 pre2 0 pulse(0 1 {tdclk-0.2n} 0.1n 10n 10n {tclk/2})
+rpre2 pre2 0 1meg
+.option reltol=1e-3 trtol=1 abstol=1e-10 vntol=1e-5 itl4=40
 
 .control
 set num_threads=1
@@ -68,6 +90,8 @@ let x2p = v(xdut.x2p)
 let x2n = v(xdut.x2n)
 set wr_singlescale
 set wr_vecnames
-wrdata sdm.dat clk q0 q1 q2 q3 q4 q5 q6 x1p x1n x2p x2n test i(vdda) i(vrefp) i(vibias)
+let level_in = 0*time + level
+let sine_in = 0*time + sine_hz
+wrdata sdm.dat clk q0 q1 q2 q3 q4 q5 q6 x1p x1n x2p x2n test i(vdda) i(vrefp) i(vibias) level_in sine_in
 .endc
 .end

@@ -14,6 +14,7 @@ SETTLED_S = 5e-9                              # common mode is read this long be
 # COLUMNS
 VOLTAGES = ["clk"] + ["q%d" % bit for bit in range(7)] + ["x1p", "x1n", "x2p", "x2n", "test"]
 SUPPLIES = ["vdda", "vrefp", "vibias"]
+INPUTS = ["level_in", "sine_in"]              # share of full scale, and 0 Hz for DC
 
 
 class MeasureError(Exception):
@@ -67,6 +68,7 @@ def columns(names, data):
     found = {}
     wanted = [(name, ("v(%s)" % name, name)) for name in VOLTAGES]
     wanted += [(name, ("i(%s)" % name, name + "#branch")) for name in SUPPLIES]
+    wanted += [(name, (name,)) for name in INPUTS]
     for name, aliases in wanted:
         hits = [index for index, header in enumerate(names) if header in aliases]
         if not hits:
@@ -89,6 +91,21 @@ def time_mean(time, values, start, end):
     y = np.concatenate(([np.interp(start, time, values)], values[inside],
                         [np.interp(end, time, values)]))
     return np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (end - start)
+
+
+def input_mean(level, sine_hz, start, end):
+    """Mean input over start..end, share of full scale."""
+    if sine_hz == 0:
+        return level
+    omega = 2 * np.pi * sine_hz
+    a, b = omega * (start - START_S), omega * (end - START_S)
+    return level * (np.cos(a) - np.cos(b)) / (b - a)
+
+
+def constant(values, label):
+    if np.ptp(values) > 1e-12 * max(1.0, np.abs(values).max()):
+        raise MeasureError("%s is not constant over the run" % label)
+    return float(values[0])
 
 
 def bitstream(time, signal, k, threshold, undefined):
@@ -141,6 +158,13 @@ def measure(time, signal, options):
 
     # BITSTREAM
     output = bitstream(time, signal, k, threshold, undefined)
+    level = constant(signal["level_in"], "level_in")
+    sine_hz = constant(signal["sine_in"], "sine_in")
+    if sine_hz < 0 or abs(level) > 1:
+        raise MeasureError("input level %g or sine frequency %g Hz is out of range"
+                           % (level, sine_hz))
+    expected = input_mean(level, sine_hz, cycle_start(options.window[0]),
+                          cycle_start(options.window[1] + 1))
 
     def cycle_mean(first, last):
         return output[first - first_cycle:last - first_cycle + 1].mean()
@@ -177,7 +201,8 @@ def measure(time, signal, options):
 
     return [
         ("cycles", cycles, "%d"),
-        ("mean_error_pct", 100 * abs(cycle_mean(*options.window) - options.level), "%.4f"),
+        ("input_mean", expected, "%.4f"),
+        ("mean_error_pct", 100 * abs(cycle_mean(*options.window) - expected), "%.4f"),
         ("int1_peak_v", int1, "%.4f"),
         ("int2_peak_v", int2, "%.4f"),
         ("startup_cm_mv", 1e3 * max(common), "%.3f"),
@@ -194,7 +219,6 @@ def parse(argv):
     parser.add_argument("--startup", type=int, nargs=2, default=(40, 50), metavar=("FIRST", "LAST"))
     parser.add_argument("--test-cycles", type=int, nargs=2, default=(10, 29),
                         metavar=("FIRST", "LAST"))
-    parser.add_argument("--level", type=float, default=0.5, help="DC input, share of full scale")
     parser.add_argument("--vcm", type=float, default=0.6, help="integrator output common mode, V")
     options = parser.parse_args(argv)
     options.window = tuple(options.window)

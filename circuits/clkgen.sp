@@ -99,14 +99,15 @@ XMND24 dl24 dl23 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.6
 XMPD24 dl24 dl23 VDDD VDDD sg13_lv_pmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 
 * PHASE 2 BOTTOM-PLATE DRIVERS
-* P2D carries only the two dacdrv (0.2 pF) and P2DB 0.5 pF, so both are scaled down
+* P2D carries both dacdrv and the four VCM gates of the resonator and Cs2, about 0.5 pF
+* with its route; 4u/10u into a 2.5u rppd keeps its edge under 1 ns at slow_cold
 XMNC2 c2 dl24 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMPC2 c2 dl24 VDDD VDDD sg13_lv_pmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 XMNE2 e2 c2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMPE2 e2 c2 VDDD VDDD sg13_lv_pmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-XMNPD2 oP2D c2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPPD2 oP2D c2 VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
-XRPD2 oP2D P2D VSS rppd w=1u l=9.2u b=0
+XMNPD2 oP2D c2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPD2 oP2D c2 VDDD VDDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRPD2 oP2D P2D VSS rppd w=2.5u l=9.2u b=0
 XMNPDB2 oP2DB e2 VSS VSS sg13_lv_nmos w=3.1u l=0.13u ng=1 as=1.054p ad=1.054p ps=6.88u pd=6.88u
 XMPPDB2 oP2DB e2 VDDD VDDD sg13_lv_pmos w=8.2u l=0.13u ng=1 as=2.788p ad=2.788p ps=17.08u pd=17.08u
 XRPDB2 oP2DB P2DB VSS rppd w=2u l=7u b=0

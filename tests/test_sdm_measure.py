@@ -67,6 +67,8 @@ class Bench:
         self.start, self.end = 0.0, rise(CYCLES)
         self.names = None
         self.drop = []
+        self.level, self.sine_hz = 0.5, 0.0
+        self.level_wobble = 0.0
 
     def grid(self):
         k = np.arange(-13, CYCLES)
@@ -107,10 +109,11 @@ class Bench:
         test = VDD * np.interp(t, [0.0, self.test_end, self.test_end + 1 * NS], [1.0, 1.0, 0.0])
         columns = ([t, self.clk(t)] + self.q_bits(t)
                    + [cm1 + x1 / 2, cm1 - x1 / 2, cm2 + x2 / 2, cm2 - x2 / 2, test]
-                   + [-self.vdda(t), -self.vrefp(t), -self.vibias(t)])
+                   + [-self.vdda(t), -self.vrefp(t), -self.vibias(t)]
+                   + [self.level + self.level_wobble * (t > rise(100)), np.full_like(t, self.sine_hz)])
         names = self.names or (["time", "v(clk)"] + ["v(q%d)" % bit for bit in range(7)]
                                + ["v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)", "v(test)",
-                                  "i(vdda)", "i(vrefp)", "i(vibias)"])
+                                  "i(vdda)", "i(vrefp)", "i(vibias)", "level_in", "sine_in"])
         keep = [index for index, name in enumerate(names) if name not in self.drop]
         return [names[index] for index in keep], np.stack(columns, axis=1)[:, keep]
 
@@ -179,8 +182,30 @@ def test_level_and_window_options(capsys, tmp_path):
     bench = Bench()
     bench.codes[30:] = 5
     bench.codes[40:60] = 7
-    figures = passes(capsys, bench, tmp_path, "--level", str(3 / 7), "--window", "60", "259")
+    bench.level = 3 / 7
+    figures = passes(capsys, bench, tmp_path, "--window", "60", "259")
     assert figures["mean_error_pct"] == pytest.approx(0, abs=1e-4)
+
+
+def test_negative_level(capsys, tmp_path):
+    bench = Bench()
+    bench.codes[30:] = 1
+    bench.level = -0.75
+    figures = passes(capsys, bench, tmp_path)
+    assert figures["input_mean"] == pytest.approx(-0.75, abs=1e-4)
+    assert figures["mean_error_pct"] == pytest.approx(100 * (0.75 - 5 / 7), abs=1e-4)
+
+
+def test_sine_input_mean(capsys, tmp_path):
+    # Window of cycles 50 to 249 against a sine starting at cycle 0: with a period of
+    # 400 cycles the window runs from phase pi/4 to 5 pi/4, a mean of sqrt(2)/pi of the peak.
+    bench = Bench()
+    bench.codes[30:] = 5
+    bench.level, bench.sine_hz = 0.7, 1 / (400 * T)
+    figures = passes(capsys, bench, tmp_path)
+    expected = 0.7 * np.sqrt(2) / np.pi
+    assert figures["input_mean"] == pytest.approx(expected, abs=1e-4)
+    assert figures["mean_error_pct"] == pytest.approx(100 * (3 / 7 - expected), abs=1e-3)
 
 
 def test_bits_counted_in_any_order(capsys, tmp_path):
@@ -309,7 +334,7 @@ def test_bare_names(capsys, tmp_path):
     bench = Bench()
     bench.names = (["time", "clk"] + ["q%d" % bit for bit in range(7)]
                    + ["x1p", "x1n", "x2p", "x2n", "test", "vdda#branch", "vrefp#branch",
-                      "vibias#branch"])
+                      "vibias#branch", "level_in", "sine_in"])
     bench.codes[30:] = 5
     figures = passes(capsys, bench, tmp_path)
     assert figures["mean_error_pct"] == pytest.approx(100 / 14, abs=1e-4)
@@ -358,11 +383,25 @@ def test_garbled_inputs_fail(capsys, tmp_path, edit, message):
     fails(capsys, Bench().write(tmp_path, edit), message)
 
 
-@pytest.mark.parametrize("column", ["v(q3)", "v(clk)", "v(x2n)", "v(test)", "i(vibias)"])
+@pytest.mark.parametrize("column", ["v(q3)", "v(clk)", "v(x2n)", "v(test)", "i(vibias)",
+                                    "level_in", "sine_in"])
 def test_missing_column_fails(capsys, tmp_path, column):
     bench = Bench()
     bench.drop = [column]
     fails(capsys, bench.write(tmp_path), re.escape(column) + " is missing")
+
+
+def test_changing_level_fails(capsys, tmp_path):
+    bench = Bench()
+    bench.level_wobble = 0.01
+    fails(capsys, bench.write(tmp_path), "level_in is not constant")
+
+
+@pytest.mark.parametrize("level, sine_hz", [(1.5, 0.0), (0.5, -1e4)])
+def test_input_out_of_range_fails(capsys, tmp_path, level, sine_hz):
+    bench = Bench()
+    bench.level, bench.sine_hz = level, sine_hz
+    fails(capsys, bench.write(tmp_path), "out of range")
 
 
 def test_truncated_file_fails(capsys, tmp_path):
@@ -447,7 +486,7 @@ def test_script_reads_signoff_dir(tmp_path):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["cycles", "mean_error_pct", "int1_peak_v", "int2_peak_v", "startup_cm_mv",
+    assert names == ["cycles", "input_mean", "mean_error_pct", "int1_peak_v", "int2_peak_v", "startup_cm_mv",
                      "supply_ua", "test_mean_pct"]
 
 
