@@ -5,10 +5,21 @@
 * INP - INN = REFP - REFN. At 3u x 0.4u the four devices give about 7 mV of offset
 * sigma (3.9 mV um in the kit), an eighth of LSB/2. Larger pairs pull x2 harder when
 * the tail falls, and at 5u x 0.5u that kickback moved the outer trip points by 116 mV.
-XMNIP sp INP tail VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNRN sp REFN tail VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNIN sn INN tail VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNRP sn REFP tail VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNIP sp INP sip VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNRN sp REFN srn VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNIN sn INN sin VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNRP sn REFP srp VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* SOURCE DEGENERATION
+* Near an outer threshold one gate on each side sits near 0.43 V and barely conducts,
+* so an offset between the x2 and ladder common modes acts on the other device alone
+* and moved the outer trip points by twice that offset. 16 kOhm per device makes
+* each current nearly linear in its gate voltage, so both gates weigh the offset alike.
+* 5 kOhm only halved the error, and 26 kOhm left some decisions unresolved.
+XRIP sip tail VSS rppd w=0.5u l=30u b=0
+XRRN srn tail VSS rppd w=0.5u l=30u b=0
+XRIN sin tail VSS rppd w=0.5u l=30u b=0
+XRRP srp tail VSS rppd w=0.5u l=30u b=0
 
 * TAIL SWITCH
 * minimum length, 2u is enough to resolve 1 mV in a few ns

@@ -1,6 +1,6 @@
 # Whole-modulator run: the 'timestep too small' stop
 
-The sdm run stops now and then with 'timestep too small', always at a CLK edge or a few nanoseconds after one, where P1D, P2D and PC switch. Newton then fails at every step size down to 1e-20 s. The node that ngspice names (vrefp) is only the first unconverged node in its own order. We now know how the stop happens and which blocks it starts in, but not yet how to avoid it at a run time near 25 minutes a corner.
+The sdm run stopped now and then with 'timestep too small', always at a CLK edge or a few nanoseconds after one, where P1D, P2D and PC switch. Newton then failed at every step size down to 1e-20 s. The node that ngspice names (vrefp) is only the first unconverged node in its own order. The cause is one failed or rejected Newton solve at a regenerative node, which the kit's PSP and ngspice's OSDI retry cannot recover from. The sdm bench now keeps the step short as each CLK edge arrives and tightens the truncation-error tolerance (trtol = 1), and every run with that setting has gone through.
 
 ## How the stop happens
 
@@ -51,10 +51,47 @@ The fast_cold run with the same combination is the first whole sdm run at that c
 
 At tt with -0.75 FS, +0.75 FS and the 0.75 FS sine the bitstream means of the DC inputs were -0.749 and +0.750 of FS, int1 peaked at 0.550, 0.553 and 0.552 V and int2 at 0.619, 0.625 and 0.613 V. So int2 goes above 0.6 V at 0.75 FS, as the design review found (DR15).
 
-Each of these runs took about as many points as the sign-off settings, so the setting makes the run go through but not faster. The sdm bench does not use it yet: it was found at the end of this work, and the bench change needs its own sign-off run.
+## The fix in the bench
+
+The sdm bench carries the combination above: breakpoints 2, 1, 0.7, 0.2 and 0.1 ns before every CLK edge (two pulse sources that drive nothing), trtol = 1 and reltol = 1e-3, with the deck's abstol = 1e-10, vntol = 1e-5 and itl4 = 40. The bench's own `.option` line comes after the configuration's, so it overrides reltol = 1e-4 for this bench alone. `signoff sim signoff/ricta.toml sdm --corner C` then ran all four corners through at 0.5 FS (schematic, with the clkgen of that time, four runs side by side with two helpers' benches on 8 cores):
+
+| Corner | Mean error | int1 peak | int2 peak | Start-up | Supply | Test-mode mean | Points a cycle | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.0000 % | 0.4096 V | 0.4761 V | 9.709 mV | 211.72 uA | 0.0000 % | 674 | 48.8 min |
+| slow_hot | 0.0000 % | 0.4232 V | 0.4605 V | 10.913 mV | 207.95 uA | 0.0000 % | 641 | 45.9 min |
+| slow_cold | 0.0000 % | 0.4134 V | 0.4622 V | 8.608 mV | 199.22 uA | 0.0000 % | 668 | 48.7 min |
+| fast_cold | 0.0000 % | 0.3968 V | 0.4908 V | 22.360 mV | 216.63 uA | 1.4286 % | 698 | 52.3 min |
+
+Against the sign-off settings at the same corners (reltol = 1e-4, the earlier table) the mean agrees within one code step of the window, the peaks within 2.2 % and the supply within 0.01 %. The bitstream is chaotic, so no closer agreement is expected.
+
+The input is now a parameter of the bench (level, and sine_hz for a sine of that peak), and `make sdm_inputs` runs DC inputs of both signs to 0.75 FS and sines at each corner and writes what signoff prints to doc/sdm-inputs/.
 
 ## Where the run time goes
 
 ngspice's rusage for the traced tt run at reltol = 1e-3 (12 us): 112 s of analysis, of which 98.5 s loading the 688 PSP and 36 poly-resistor instances, 8.8 s factoring and 2.4 s solving. About 88 % of the time is device evaluation, so the run time follows the number of Newton iterations, about 4.6 a time point. About 90 % of the points fall within 20 ns of a CLK edge.
 
-The sign-off settings (reltol = 1e-4, gear, the deck's abstol = 1e-10, vntol = 1e-5) took 46 minutes for the whole tt run (`signoff sim signoff/ricta.toml sdm --corner tt`, schematic, 180,654 points over 263 cycles): mean error 0.0000 %, int1 peak 0.4101 V, int2 peak 0.4811 V, start-up 9.764 mV, supply 211.73 uA. No setting above that both runs through and halves the points was found, so the sdm bench keeps its settings.
+The sign-off settings (reltol = 1e-4, gear, the deck's abstol = 1e-10, vntol = 1e-5) took 46 minutes for the whole tt run (`signoff sim signoff/ricta.toml sdm --corner tt`, schematic, 180,654 points over 263 cycles): mean error 0.0000 %, int1 peak 0.4101 V, int2 peak 0.4811 V, start-up 9.709 mV, supply 211.73 uA.
+
+Time follows Newton iterations. The bench's setting was probed at tt over 40 us (the ramp and 38 cycles, deck run directly in ngspice with `rusage all`, schematic) with only trtol or the step cap changed:
+
+| Setting | Accepted points a cycle | Rejected points | Iterations | Iterations a point |
+|---|---|---|---|---|
+| trtol = 1, step cap 10 ns (the bench) | 618 | 10,526 | 139,800 | 4.42 |
+| trtol = 1, step cap 50 ns | 572 | 10,477 | 135,159 | 4.61 |
+| trtol = 2 | 509 | 8,142 | 119,009 | 4.56 |
+| trtol = 3 | 453 | 6,577 | 107,574 | 4.64 |
+
+A quarter of all points are rejected. The step cap hardly matters, because the quiet part of a cycle costs few iterations. trtol = 3 would save a quarter of the iterations, but it has not been run through whole runs, and trtol = 7 with reltol = 1e-3 (310 points a cycle) stopped. The whole run took 46 to 52 minutes a corner with four side by side, and the trtol = 1 probe took 3.4 ms an iteration. The 25 minutes we aim at would need about 440,000 iterations a run, close to what reltol = 1e-3 with the default trtol takes, and that setting is the one that stops. Tolerances alone will not reach the target.
+
+Where the points fall in a cycle (the whole tt deck at 0.5 FS run directly in ngspice with the bench's setting, points of sdm.dat after the ramp counted by their time after the last CLK edge):
+
+| After the edge | Points a cycle |
+|---|---|
+| 0 to 2 ns (clkgen on the CLK ramp) | 141 |
+| 2 to 5 ns | 23 |
+| 5 to 8 ns (P1D, P2D, dacdrv) | 184 |
+| 8 to 12 ns (PC, comparators) | 164 |
+| 12 to 50 ns | 61 |
+| 50 ns to the next edge | 112 |
+
+The 688 MOSFETs split into 203 in the comparators, 196 in the two dacdrv, 202 in the two switched-capacitor networks, 62 in clkgen and 25 in the OTAs and bias. Every one is evaluated at every iteration, quiet or not, so the logic costs as much as the loop.
