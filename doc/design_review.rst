@@ -120,8 +120,11 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
      - Every bench used reltol = 1e-4, so the ``sdm`` run took 687 time points a
        cycle and about 50 minutes a corner, and CI took 66 minutes.
      - high
-     - *Open.* reltol = 1e-3 halves the points (310 a cycle) but makes the stop
-       of DR16 far more frequent, so the tolerance waits for that fix.
+     - *Open.* The ``sdm`` bench sets its own tolerances (reltol = 1e-3 with
+       trtol = 1, the fix of DR16) and takes 639 to 700 points a cycle, 46 to
+       56 minutes a corner with four to eight side by side. trtol = 3 would save a
+       quarter of the iterations in a probe; 25 minutes needs the point count
+       of the setting that stops.
      - ``doc/notes/sdm-timestep-stop.md`` (probe and whole-run counts);
        ``sdm_run_time`` in ``signoff/pending``.
    * - DR13
@@ -143,37 +146,44 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        the outer trip points by about 2c, at tt as well as slow_cold. The
        resonator charge on x2 at P1D also moves them outward before PC.
      - medium
-     - *Open.* Source degeneration of each input device (16 kOhm) cut the
-       common-mode error to a quarter in a single-comparator deck; it is not in
-       the comparator yet.
-     - ``quantizer_threshold_cm`` in ``signoff/pending``;
-       ``doc/notes/quantizer-common-mode.md``.
+     - A 16 kOhm rppd from each input device to the tail. ``quantizer_check``
+       drives x2 through 10 kOhm with int1's resonator gates on it and steps
+       the outer threshold again at -30 and +30 mV of common mode. The worst
+       trip error over that range is 6.5 to 17.5 mV across the corners, and
+       the resonator charge no longer moves the outer trip points outward.
+     - Project row ``quantizer_threshold_cm`` (at most 20 mV, every corner);
+       ``doc/notes/comparator-source-degeneration.md``.
    * - DR15
      - No transistor run goes above 0.5 FS, where x2 would come near 0.6 V.
      - medium
-     - *Open*, waiting for the stop of DR16.
-     - ``swing_075fs`` in ``signoff/pending``.
+     - *Open.* Whole runs at 0.75 FS now go through: int2 peaks at 0.613 to
+       0.625 V at tt (deck runs) and 0.630 to 0.652 V at fast_cold
+       (``make sdm_inputs``), over 0.6 V, while int1 stays under 0.56 V.
+       Headroom through int2's capacitor ratios is still to come.
+     - ``swing_075fs`` in ``signoff/pending``; ``doc/sdm-inputs/``.
    * - DR16
      - The ``sdm`` run stops with 'timestep too small' at a CLK edge or at the
        P1D and PC edge. The node that ngspice names is only the first
        unconverged node in its order, and Newton fails across the circuit.
      - high
-     - *Open.* A preload probe traced each stop to one Newton solve that
-       fails or is rejected at a regenerative node (the comparator latches or
-       the clkgen P2 path). The kit's PSP model has no Newton limiting, and
-       ngspice restarts a failed OSDI solve from its last iterate, so no
-       smaller step recovers. gmin, rshunt, tolerances and breakpoint grids
-       only move the stop.
-     - ``doc/notes/sdm-timestep-stop.md``; the fast_cold ``sdm`` rows and
-       ``sdm_stop`` in ``signoff/pending``.
+     - A preload probe traced each stop to one Newton solve that fails or is
+       rejected at a regenerative node (the comparator latches or the clkgen
+       P2 path). The kit's PSP model has no Newton limiting, and ngspice
+       restarts a failed OSDI solve from its last iterate, so no smaller step
+       recovers. The bench now places breakpoints just before every CLK edge,
+       so the step is short when the edge arrives, and sets trtol = 1, so the
+       latch decisions are taken in steps that converge the first time.
+     - Every ``sdm`` row at every corner; ``make sdm_inputs`` (DC inputs to
+       0.75 FS of both signs and sines, results in ``doc/sdm-inputs/``);
+       ``doc/notes/sdm-timestep-stop.md``.
    * - DR17
      - P2D carries both dacdrv and four VCM gates, about 0.5 pF with its route,
        where ``clkgen_check`` gave it 0.2 pF, and the main phases were
        overstated at 1.5 pF.
      - low
      - ``clkgen_check`` loads every phase with the gates counted in
-       ``ricta_sdm`` and a route estimate. The present drivers hold every
-       clock row; a larger P2D driver waits for an ``sdm`` rerun.
+       ``ricta_sdm`` and a route estimate, and the P2D driver is 2.5 times
+       larger (4u/10u into a 2.5u rppd). The slowest phase edge is 0.84 ns.
      - ``clock_gap``, ``clock_p1d_delay`` and ``clock_p2d_delay`` at every
        corner (gap 3.47 to 7.46 ns).
    * - DR18

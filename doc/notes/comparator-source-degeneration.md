@@ -75,8 +75,8 @@ quantizer_check now simulates 137 cycles in place of 107, and the time points gr
 | 2 | beyond -20, -4.0, -13.0, +9.5, -4.0, +2.0, +4.0 |
 | 3 | -13.0, -6.5, +2.0, beyond +20, +13.0, +17.5, beyond +20 |
 
-The middle comparator carries no systematic error, yet it tripped 9.5 mV and more than 20 mV off. The offset is therefore well above the 7 mV sigma expected from the input devices, against a limit of 3.30 mV from the loop script. At slow_cold the quantizer_threshold row read 0.50 mV as a figure that had lost its prefix, because it lies so far under its 20 mV limit, so the bench lists both trip figures as printed as they are. We have not run the comparator without degeneration under mismatch. A likely cause is that the degenerated pairs gain less before the latch regenerates, so the offset of the minimum-length latch devices reaches the input less divided.
+The middle comparator carries no systematic error, yet it tripped 9.5 mV and more than 20 mV off. The offset is therefore well above the 7 mV sigma expected from the input devices, against a limit of 3.30 mV from the loop script. At slow_cold the quantizer_threshold row read 0.50 mV as a figure that had lost its prefix, because it lies so far under its 20 mV limit, so the bench lists both trip figures as printed as they are. quantizer_check has not been run on the comparator without degeneration under mismatch. A single-comparator deck shows that the cause is mostly the minimum-length latch NMOS, whose offset reaches the input almost undivided, and the degeneration makes that share larger by cutting the gain of the pairs (see the note on comparator offset under mismatch, which found 10.2 mV of offset sigma with the resistors and 9.1 mV without them).
 
 ## Open items
 
-- The comparator offset must be found and cut, starting with a mismatch run of the comparator without degeneration. The 20 mV windows are also too narrow for a mismatch run, which then prints no figure.
+- The comparator offset must be cut (see the note on comparator offset under mismatch). The 20 mV windows are also too narrow for a mismatch run, which then prints no figure.

@@ -64,6 +64,15 @@ The sdm bench carries the combination above: breakpoints 2, 1, 0.7, 0.2 and 0.1 
 
 Against the sign-off settings at the same corners (reltol = 1e-4, the earlier table) the mean agrees within one code step of the window, the peaks within 2.2 % and the supply within 0.01 %. The bitstream is chaotic, so no closer agreement is expected.
 
+With the larger P2D driver and the degenerated comparator, the same bench again ran all four corners through (`signoff sim signoff/ricta.toml sdm --corner C` at commit 8ccac1f, schematic, four runs side by side with four more sdm runs on 8 cores):
+
+| Corner | Mean error | int1 peak | int2 peak | Start-up | Supply | Test-mode mean | Points a cycle | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.1429 % | 0.4090 V | 0.4818 V | 9.867 mV | 211.77 uA | 1.4286 % | 673 | 53.1 min |
+| slow_hot | 0.1429 % | 0.4255 V | 0.4532 V | 10.868 mV | 208.05 uA | 0.0000 % | 639 | 50.1 min |
+| slow_cold | 0.0000 % | 0.4129 V | 0.4521 V | 8.625 mV | 199.27 uA | 0.0000 % | 668 | 53.8 min |
+| fast_cold | 0.0000 % | 0.4004 V | 0.5117 V | 22.229 mV | 216.70 uA | 0.0000 % | 700 | 56.0 min |
+
 The input is now a parameter of the bench (level, and sine_hz for a sine of that peak), and `make sdm_inputs` runs DC inputs of both signs to 0.75 FS and sines at each corner and writes what signoff prints to doc/sdm-inputs/.
 
 ## Where the run time goes
