@@ -19,41 +19,52 @@ and the loop is stable to 0.75 of full scale.
 ## Results at typical
 
 Every figure below is from the schematic, simulated in ngspice with the kit's models at tt
-(1.2 V, 27 C) by the sign-off run `signoff run signoff/ricta.toml` in the clean-clone `.ci/run`
-of this release, the same command that CI runs. The run name in the last column is the bench. Rows marked
+(1.2 V, 27 C) by the sign-off run `signoff run signoff/ricta.toml` in a clean-clone `.ci/run`
+at commit 72cf4c4, the same command that CI runs. The run name in the last column is the bench. Rows marked
 pending are listed in `signoff/pending`.
 
 | Row | Limit | tt | Bench |
 |---|---|---|---|
 | ota1_gain, first OTA DC gain | at least 60 dB | 68.0 dB | ota1_ac |
 | int1_settling, largest charge step to 0.05 % | at most 300 ns | 85 ns | int1_settle |
-| ota1_pm_dm, ota1_pm_cm | at least 55 deg | 74.5 / 120.8 deg | ota1_loop |
+| ota1_pm_dm, ota1_pm_cm | at least 55 deg | 74.6 / 120.8 deg | ota1_loop |
 | ota2_pm_dm, ota2_pm_cm | at least 55 deg | 77.1 / 122.9 deg | ota2_loop |
 | input_noise, in-band, estimate from .noise plus computed kT/C | at most 30 uV | 23.1 uV | noise |
-| dc_mean_typical, 200-cycle mean at 0.5 FS | within 1 % of FS | 0.00 % | sdm |
-| int1_swing, int2_swing, differential peak | at most 0.6 V | 0.410 / 0.481 V | sdm |
-| startup, output common mode over cycles 40 to 50 | at most 30 mV | 9.8 mV | sdm |
+| dc_mean_typical, 200-cycle mean at 0.5 FS | within 1 % of FS | 0.14 % | sdm |
+| int1_swing, int2_swing, differential peak | at most 0.6 V | 0.409 / 0.482 V | sdm |
+| startup, output common mode over cycles 40 to 50 | at most 30 mV | 9.9 mV | sdm |
 | supply_current, VDDA, IBIAS and VREFP | at most 460 uA | 212 uA | sdm |
-| test_mode_mean, TEST high with 0.5 FS at the pins (own row) | within 5 % of FS | 0.00 % | sdm |
+| test_mode_mean, TEST high with 0.5 FS at the pins (own row) | within 5 % of FS | 1.43 % | sdm |
+| quantizer_threshold_cm, worst trip error over +-30 mV of x2 common mode (own row) | at most 20 mV | 13.0 mV | quantizer_check |
 | switch_* worst mid-rail gate (own rows) | at most 5 kOhm | 2.03 kOhm | switches |
 | sndr, model_agreement | 72 dB, 1 % | pending: the model is not built | model, sdm |
 
 The figures at the other three corners are in `build/signoff/ricta/spec/table.md` after a run.
+In the same run every sdm row is met at all four corners (schematic): the worst mean error is
+0.14 % of FS, the int2 peak 0.512 V at fast_cold, the start-up common mode 22.2 mV at
+fast_cold, and the worst trip error over the x2 common-mode range 17.5 mV at slow_cold. At
+slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in 166 ns.
+
+The whole-modulator run used to stop with 'timestep too small' where one Newton solve at a
+regenerative node (the comparator latches, the clock generator's P2 path) failed or was
+rejected. The kit's PSP model has no Newton limiting, and ngspice restarts a failed OSDI solve
+from its last iterate, so no smaller step recovered. The sdm bench now places breakpoints just
+before every CLK edge and sets trtol = 1 with reltol = 1e-3, and every run since has gone
+through, including DC inputs of +-0.75 FS and 0.75 FS sines at fast_cold (`make sdm_inputs`,
+doc/sdm-inputs/) and at tt (doc/notes/sdm-timestep-stop.md). At 0.75 FS int2 peaks at 0.61 to
+0.65 V, over the 0.6 V limit, so the loop still needs headroom on x2 (signoff/pending).
+
 The first integrator is drawn (layout below) and its own configuration `signoff/int1.toml`
-passes DRC, LVS and extraction; on the extracted ota1 and int1_sc the largest charge step
-settles in 106 ns at tt (`signoff sim` of int1_settle on the extracted cells) against 85 ns on
-the schematic. The loop benches in `signoff/ricta.toml` still simulate the schematics.
-At slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in
-166 ns (same run, schematic). The sdm run takes 45 to 60 minutes of one core at each corner.
-At slow_hot and slow_cold every sdm row is met. At fast_cold the sdm run stops with
-'timestep too small' at 63.9 us, so its rows stand in `signoff/pending` with the figures of
-the other corners. The stop is not a corner effect. It starts where a Newton solve at a
-regenerative node (the comparator latches, the clock generator's P2 path) fails or is rejected:
-the kit's PSP model has no Newton limiting, and ngspice restarts a failed OSDI solve from its last
-iterate, so no smaller step recovers. How to avoid it without doubling the run time is still
-open (doc/notes/sdm-timestep-stop.md). A clean-clone `.ci/run` of this release took 72 minutes of wall time and
-312 core-minutes on 8 cores (`/usr/bin/time -v bash .ci/run`, empty HOME, with two other
-ngspice runs at low priority on the machine), set by the sdm runs of 54 to 58 minutes.
+passes DRC, LVS and extraction. The loop benches in `signoff/ricta.toml` still simulate the
+schematics: on the extracted ota1 and int1_sc, int1 settles in 106 ns at tt against 85 ns and
+ota1's differential margin is 66.3 degrees against 74.6, but ota1_loop finds no operating point
+at slow_cold and the loop benches take about five times as long
+(doc/notes/int1-extracted-in-loop.md, `signoff sim` runs, extracted).
+
+The clean-clone `.ci/run` at commit 72cf4c4 took 74 minutes of wall time and 358 core-minutes
+on 8 cores (`/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running),
+against the 40 minutes and about 150 core-minutes we aim at. The sdm runs took 51 to 59
+minutes a corner, four side by side, and quantizer_check about 12 minutes a corner.
 
 ![sdm at tt](doc/plots/sdm_tt.png)
 
