@@ -91,11 +91,11 @@ if gain_10 > -100
 
 * Referred to the modulator input: in int1 INP sits on SUMN, and the top plates
 * go from VCMI in P1 to the summing node in P2. The charge that the offset moves
-* each cycle is (Cs + Cg + Cw) vos, with Cs = 3.5 pF, the resonator Cg = 22 fF and
+* each cycle is (Cs + Cg + Cw) vos, with Cs = 3.5 pF, the resonator Cg = 28.3 fF and
 * the top-plate wiring Cw = 150 fF, against Cs (u - v) from the input, so the loop
-* settles at v = u - 1.049 vos. The top-plate switch junctions, about 1 % more, are
+* settles at v = u - 1.051 vos. The top-plate switch junctions, about 1 % more, are
 * left out.
-  let input_offset_mv = -(3.5 + 0.022 + 0.15)/3.5*offset_mv
+  let input_offset_mv = -(3.5 + 0.0283 + 0.15)/3.5*offset_mv
   let input_offset_abs_mv = abs(input_offset_mv)
   echo "input_offset_mv = $&input_offset_mv"
   echo "input_offset_abs_mv = $&input_offset_abs_mv"

@@ -26,126 +26,127 @@ vrefn vrefns 0 0.2
 rrefn vrefns vrefn 100
 
 * X2 STAIRCASE
-* Windows of 15 levels around the thresholds (j - 3) x 0.8/7 V, at -20 -15 -11 -8 -5 -3
+* Written by benches/staircase.py (generated; rerun it to change the levels).
+* Windows of 15 levels around the thresholds (j - 3) x 0.8/9 V, at -20 -15 -11 -8 -5 -3
 * -1 0 1 3 5 8 11 15 20 mV, so the steps are 1 mV near each threshold. The first seven
 * windows hold the x2 common mode at the ladder midpoint. The last two repeat the lowest
 * threshold with the common mode 30 mV below and above it. The outer trip points move
 * most with the common mode, and comparator 6 mirrors comparator 0, so it is left out.
 * Steps fall 600 ns into each cycle, in phase 2, and cycles 0 and 1 are start-up.
 vxp x2ps 0 pwl(
-+ 0.0000n 0.4185714 2162.5000n 0.4185714 2172.5000n 0.4210714 2943.7500n 0.4210714 2953.7500n 0.4230714 3725.0000n 0.4230714
-+ 3735.0000n 0.4245714 4506.2500n 0.4245714 4516.2500n 0.4260714 5287.5000n 0.4260714 5297.5000n 0.4270714 6068.7500n 0.4270714
-+ 6078.7500n 0.4280714 6850.0000n 0.4280714 6860.0000n 0.4285714 7631.2500n 0.4285714 7641.2500n 0.4290714 8412.5000n 0.4290714
-+ 8422.5000n 0.4300714 9193.7500n 0.4300714 9203.7500n 0.4310714 9975.0000n 0.4310714 9985.0000n 0.4325714 10756.2500n 0.4325714
-+ 10766.2500n 0.4340714 11537.5000n 0.4340714 11547.5000n 0.4360714 12318.7500n 0.4360714 12328.7500n 0.4385714 13100.0000n 0.4385714
-+ 13110.0000n 0.4757143 13881.2500n 0.4757143 13891.2500n 0.4782143 14662.5000n 0.4782143 14672.5000n 0.4802143 15443.7500n 0.4802143
-+ 15453.7500n 0.4817143 16225.0000n 0.4817143 16235.0000n 0.4832143 17006.2500n 0.4832143 17016.2500n 0.4842143 17787.5000n 0.4842143
-+ 17797.5000n 0.4852143 18568.7500n 0.4852143 18578.7500n 0.4857143 19350.0000n 0.4857143 19360.0000n 0.4862143 20131.2500n 0.4862143
-+ 20141.2500n 0.4872143 20912.5000n 0.4872143 20922.5000n 0.4882143 21693.7500n 0.4882143 21703.7500n 0.4897143 22475.0000n 0.4897143
-+ 22485.0000n 0.4912143 23256.2500n 0.4912143 23266.2500n 0.4932143 24037.5000n 0.4932143 24047.5000n 0.4957143 24818.7500n 0.4957143
-+ 24828.7500n 0.5328571 25600.0000n 0.5328571 25610.0000n 0.5353571 26381.2500n 0.5353571 26391.2500n 0.5373571 27162.5000n 0.5373571
-+ 27172.5000n 0.5388571 27943.7500n 0.5388571 27953.7500n 0.5403571 28725.0000n 0.5403571 28735.0000n 0.5413571 29506.2500n 0.5413571
-+ 29516.2500n 0.5423571 30287.5000n 0.5423571 30297.5000n 0.5428571 31068.7500n 0.5428571 31078.7500n 0.5433571 31850.0000n 0.5433571
-+ 31860.0000n 0.5443571 32631.2500n 0.5443571 32641.2500n 0.5453571 33412.5000n 0.5453571 33422.5000n 0.5468571 34193.7500n 0.5468571
-+ 34203.7500n 0.5483571 34975.0000n 0.5483571 34985.0000n 0.5503571 35756.2500n 0.5503571 35766.2500n 0.5528571 36537.5000n 0.5528571
++ 0.0000n 0.4566667 2162.5000n 0.4566667 2172.5000n 0.4591667 2943.7500n 0.4591667 2953.7500n 0.4611667 3725.0000n 0.4611667
++ 3735.0000n 0.4626667 4506.2500n 0.4626667 4516.2500n 0.4641667 5287.5000n 0.4641667 5297.5000n 0.4651667 6068.7500n 0.4651667
++ 6078.7500n 0.4661667 6850.0000n 0.4661667 6860.0000n 0.4666667 7631.2500n 0.4666667 7641.2500n 0.4671667 8412.5000n 0.4671667
++ 8422.5000n 0.4681667 9193.7500n 0.4681667 9203.7500n 0.4691667 9975.0000n 0.4691667 9985.0000n 0.4706667 10756.2500n 0.4706667
++ 10766.2500n 0.4721667 11537.5000n 0.4721667 11547.5000n 0.4741667 12318.7500n 0.4741667 12328.7500n 0.4766667 13100.0000n 0.4766667
++ 13110.0000n 0.5011111 13881.2500n 0.5011111 13891.2500n 0.5036111 14662.5000n 0.5036111 14672.5000n 0.5056111 15443.7500n 0.5056111
++ 15453.7500n 0.5071111 16225.0000n 0.5071111 16235.0000n 0.5086111 17006.2500n 0.5086111 17016.2500n 0.5096111 17787.5000n 0.5096111
++ 17797.5000n 0.5106111 18568.7500n 0.5106111 18578.7500n 0.5111111 19350.0000n 0.5111111 19360.0000n 0.5116111 20131.2500n 0.5116111
++ 20141.2500n 0.5126111 20912.5000n 0.5126111 20922.5000n 0.5136111 21693.7500n 0.5136111 21703.7500n 0.5151111 22475.0000n 0.5151111
++ 22485.0000n 0.5166111 23256.2500n 0.5166111 23266.2500n 0.5186111 24037.5000n 0.5186111 24047.5000n 0.5211111 24818.7500n 0.5211111
++ 24828.7500n 0.5455556 25600.0000n 0.5455556 25610.0000n 0.5480556 26381.2500n 0.5480556 26391.2500n 0.5500556 27162.5000n 0.5500556
++ 27172.5000n 0.5515556 27943.7500n 0.5515556 27953.7500n 0.5530556 28725.0000n 0.5530556 28735.0000n 0.5540556 29506.2500n 0.5540556
++ 29516.2500n 0.5550556 30287.5000n 0.5550556 30297.5000n 0.5555556 31068.7500n 0.5555556 31078.7500n 0.5560556 31850.0000n 0.5560556
++ 31860.0000n 0.5570556 32631.2500n 0.5570556 32641.2500n 0.5580556 33412.5000n 0.5580556 33422.5000n 0.5595556 34193.7500n 0.5595556
++ 34203.7500n 0.5610556 34975.0000n 0.5610556 34985.0000n 0.5630556 35756.2500n 0.5630556 35766.2500n 0.5655556 36537.5000n 0.5655556
 + 36547.5000n 0.5900000 37318.7500n 0.5900000 37328.7500n 0.5925000 38100.0000n 0.5925000 38110.0000n 0.5945000 38881.2500n 0.5945000
 + 38891.2500n 0.5960000 39662.5000n 0.5960000 39672.5000n 0.5975000 40443.7500n 0.5975000 40453.7500n 0.5985000 41225.0000n 0.5985000
 + 41235.0000n 0.5995000 42006.2500n 0.5995000 42016.2500n 0.6000000 42787.5000n 0.6000000 42797.5000n 0.6005000 43568.7500n 0.6005000
 + 43578.7500n 0.6015000 44350.0000n 0.6015000 44360.0000n 0.6025000 45131.2500n 0.6025000 45141.2500n 0.6040000 45912.5000n 0.6040000
 + 45922.5000n 0.6055000 46693.7500n 0.6055000 46703.7500n 0.6075000 47475.0000n 0.6075000 47485.0000n 0.6100000 48256.2500n 0.6100000
-+ 48266.2500n 0.6471429 49037.5000n 0.6471429 49047.5000n 0.6496429 49818.7500n 0.6496429 49828.7500n 0.6516429 50600.0000n 0.6516429
-+ 50610.0000n 0.6531429 51381.2500n 0.6531429 51391.2500n 0.6546429 52162.5000n 0.6546429 52172.5000n 0.6556429 52943.7500n 0.6556429
-+ 52953.7500n 0.6566429 53725.0000n 0.6566429 53735.0000n 0.6571429 54506.2500n 0.6571429 54516.2500n 0.6576429 55287.5000n 0.6576429
-+ 55297.5000n 0.6586429 56068.7500n 0.6586429 56078.7500n 0.6596429 56850.0000n 0.6596429 56860.0000n 0.6611429 57631.2500n 0.6611429
-+ 57641.2500n 0.6626429 58412.5000n 0.6626429 58422.5000n 0.6646429 59193.7500n 0.6646429 59203.7500n 0.6671429 59975.0000n 0.6671429
-+ 59985.0000n 0.7042857 60756.2500n 0.7042857 60766.2500n 0.7067857 61537.5000n 0.7067857 61547.5000n 0.7087857 62318.7500n 0.7087857
-+ 62328.7500n 0.7102857 63100.0000n 0.7102857 63110.0000n 0.7117857 63881.2500n 0.7117857 63891.2500n 0.7127857 64662.5000n 0.7127857
-+ 64672.5000n 0.7137857 65443.7500n 0.7137857 65453.7500n 0.7142857 66225.0000n 0.7142857 66235.0000n 0.7147857 67006.2500n 0.7147857
-+ 67016.2500n 0.7157857 67787.5000n 0.7157857 67797.5000n 0.7167857 68568.7500n 0.7167857 68578.7500n 0.7182857 69350.0000n 0.7182857
-+ 69360.0000n 0.7197857 70131.2500n 0.7197857 70141.2500n 0.7217857 70912.5000n 0.7217857 70922.5000n 0.7242857 71693.7500n 0.7242857
-+ 71703.7500n 0.7614286 72475.0000n 0.7614286 72485.0000n 0.7639286 73256.2500n 0.7639286 73266.2500n 0.7659286 74037.5000n 0.7659286
-+ 74047.5000n 0.7674286 74818.7500n 0.7674286 74828.7500n 0.7689286 75600.0000n 0.7689286 75610.0000n 0.7699286 76381.2500n 0.7699286
-+ 76391.2500n 0.7709286 77162.5000n 0.7709286 77172.5000n 0.7714286 77943.7500n 0.7714286 77953.7500n 0.7719286 78725.0000n 0.7719286
-+ 78735.0000n 0.7729286 79506.2500n 0.7729286 79516.2500n 0.7739286 80287.5000n 0.7739286 80297.5000n 0.7754286 81068.7500n 0.7754286
-+ 81078.7500n 0.7769286 81850.0000n 0.7769286 81860.0000n 0.7789286 82631.2500n 0.7789286 82641.2500n 0.7814286 83412.5000n 0.7814286
-+ 83422.5000n 0.3885714 84193.7500n 0.3885714 84203.7500n 0.3910714 84975.0000n 0.3910714 84985.0000n 0.3930714 85756.2500n 0.3930714
-+ 85766.2500n 0.3945714 86537.5000n 0.3945714 86547.5000n 0.3960714 87318.7500n 0.3960714 87328.7500n 0.3970714 88100.0000n 0.3970714
-+ 88110.0000n 0.3980714 88881.2500n 0.3980714 88891.2500n 0.3985714 89662.5000n 0.3985714 89672.5000n 0.3990714 90443.7500n 0.3990714
-+ 90453.7500n 0.4000714 91225.0000n 0.4000714 91235.0000n 0.4010714 92006.2500n 0.4010714 92016.2500n 0.4025714 92787.5000n 0.4025714
-+ 92797.5000n 0.4040714 93568.7500n 0.4040714 93578.7500n 0.4060714 94350.0000n 0.4060714 94360.0000n 0.4085714 95131.2500n 0.4085714
-+ 95141.2500n 0.4485714 95912.5000n 0.4485714 95922.5000n 0.4510714 96693.7500n 0.4510714 96703.7500n 0.4530714 97475.0000n 0.4530714
-+ 97485.0000n 0.4545714 98256.2500n 0.4545714 98266.2500n 0.4560714 99037.5000n 0.4560714 99047.5000n 0.4570714 99818.7500n 0.4570714
-+ 99828.7500n 0.4580714 100600.0000n 0.4580714 100610.0000n 0.4585714 101381.2500n 0.4585714 101391.2500n 0.4590714 102162.5000n 0.4590714
-+ 102172.5000n 0.4600714 102943.7500n 0.4600714 102953.7500n 0.4610714 103725.0000n 0.4610714 103735.0000n 0.4625714 104506.2500n 0.4625714
-+ 104516.2500n 0.4640714 105287.5000n 0.4640714 105297.5000n 0.4660714 106068.7500n 0.4660714 106078.7500n 0.4685714 )
++ 48266.2500n 0.6344444 49037.5000n 0.6344444 49047.5000n 0.6369444 49818.7500n 0.6369444 49828.7500n 0.6389444 50600.0000n 0.6389444
++ 50610.0000n 0.6404444 51381.2500n 0.6404444 51391.2500n 0.6419444 52162.5000n 0.6419444 52172.5000n 0.6429444 52943.7500n 0.6429444
++ 52953.7500n 0.6439444 53725.0000n 0.6439444 53735.0000n 0.6444444 54506.2500n 0.6444444 54516.2500n 0.6449444 55287.5000n 0.6449444
++ 55297.5000n 0.6459444 56068.7500n 0.6459444 56078.7500n 0.6469444 56850.0000n 0.6469444 56860.0000n 0.6484444 57631.2500n 0.6484444
++ 57641.2500n 0.6499444 58412.5000n 0.6499444 58422.5000n 0.6519444 59193.7500n 0.6519444 59203.7500n 0.6544444 59975.0000n 0.6544444
++ 59985.0000n 0.6788889 60756.2500n 0.6788889 60766.2500n 0.6813889 61537.5000n 0.6813889 61547.5000n 0.6833889 62318.7500n 0.6833889
++ 62328.7500n 0.6848889 63100.0000n 0.6848889 63110.0000n 0.6863889 63881.2500n 0.6863889 63891.2500n 0.6873889 64662.5000n 0.6873889
++ 64672.5000n 0.6883889 65443.7500n 0.6883889 65453.7500n 0.6888889 66225.0000n 0.6888889 66235.0000n 0.6893889 67006.2500n 0.6893889
++ 67016.2500n 0.6903889 67787.5000n 0.6903889 67797.5000n 0.6913889 68568.7500n 0.6913889 68578.7500n 0.6928889 69350.0000n 0.6928889
++ 69360.0000n 0.6943889 70131.2500n 0.6943889 70141.2500n 0.6963889 70912.5000n 0.6963889 70922.5000n 0.6988889 71693.7500n 0.6988889
++ 71703.7500n 0.7233333 72475.0000n 0.7233333 72485.0000n 0.7258333 73256.2500n 0.7258333 73266.2500n 0.7278333 74037.5000n 0.7278333
++ 74047.5000n 0.7293333 74818.7500n 0.7293333 74828.7500n 0.7308333 75600.0000n 0.7308333 75610.0000n 0.7318333 76381.2500n 0.7318333
++ 76391.2500n 0.7328333 77162.5000n 0.7328333 77172.5000n 0.7333333 77943.7500n 0.7333333 77953.7500n 0.7338333 78725.0000n 0.7338333
++ 78735.0000n 0.7348333 79506.2500n 0.7348333 79516.2500n 0.7358333 80287.5000n 0.7358333 80297.5000n 0.7373333 81068.7500n 0.7373333
++ 81078.7500n 0.7388333 81850.0000n 0.7388333 81860.0000n 0.7408333 82631.2500n 0.7408333 82641.2500n 0.7433333 83412.5000n 0.7433333
++ 83422.5000n 0.4266667 84193.7500n 0.4266667 84203.7500n 0.4291667 84975.0000n 0.4291667 84985.0000n 0.4311667 85756.2500n 0.4311667
++ 85766.2500n 0.4326667 86537.5000n 0.4326667 86547.5000n 0.4341667 87318.7500n 0.4341667 87328.7500n 0.4351667 88100.0000n 0.4351667
++ 88110.0000n 0.4361667 88881.2500n 0.4361667 88891.2500n 0.4366667 89662.5000n 0.4366667 89672.5000n 0.4371667 90443.7500n 0.4371667
++ 90453.7500n 0.4381667 91225.0000n 0.4381667 91235.0000n 0.4391667 92006.2500n 0.4391667 92016.2500n 0.4406667 92787.5000n 0.4406667
++ 92797.5000n 0.4421667 93568.7500n 0.4421667 93578.7500n 0.4441667 94350.0000n 0.4441667 94360.0000n 0.4466667 95131.2500n 0.4466667
++ 95141.2500n 0.4866667 95912.5000n 0.4866667 95922.5000n 0.4891667 96693.7500n 0.4891667 96703.7500n 0.4911667 97475.0000n 0.4911667
++ 97485.0000n 0.4926667 98256.2500n 0.4926667 98266.2500n 0.4941667 99037.5000n 0.4941667 99047.5000n 0.4951667 99818.7500n 0.4951667
++ 99828.7500n 0.4961667 100600.0000n 0.4961667 100610.0000n 0.4966667 101381.2500n 0.4966667 101391.2500n 0.4971667 102162.5000n 0.4971667
++ 102172.5000n 0.4981667 102943.7500n 0.4981667 102953.7500n 0.4991667 103725.0000n 0.4991667 103735.0000n 0.5006667 104506.2500n 0.5006667
++ 104516.2500n 0.5021667 105287.5000n 0.5021667 105297.5000n 0.5041667 106068.7500n 0.5041667 106078.7500n 0.5066667 )
 vxn x2ns 0 pwl(
-+ 0.0000n 0.7814286 2162.5000n 0.7814286 2172.5000n 0.7789286 2943.7500n 0.7789286 2953.7500n 0.7769286 3725.0000n 0.7769286
-+ 3735.0000n 0.7754286 4506.2500n 0.7754286 4516.2500n 0.7739286 5287.5000n 0.7739286 5297.5000n 0.7729286 6068.7500n 0.7729286
-+ 6078.7500n 0.7719286 6850.0000n 0.7719286 6860.0000n 0.7714286 7631.2500n 0.7714286 7641.2500n 0.7709286 8412.5000n 0.7709286
-+ 8422.5000n 0.7699286 9193.7500n 0.7699286 9203.7500n 0.7689286 9975.0000n 0.7689286 9985.0000n 0.7674286 10756.2500n 0.7674286
-+ 10766.2500n 0.7659286 11537.5000n 0.7659286 11547.5000n 0.7639286 12318.7500n 0.7639286 12328.7500n 0.7614286 13100.0000n 0.7614286
-+ 13110.0000n 0.7242857 13881.2500n 0.7242857 13891.2500n 0.7217857 14662.5000n 0.7217857 14672.5000n 0.7197857 15443.7500n 0.7197857
-+ 15453.7500n 0.7182857 16225.0000n 0.7182857 16235.0000n 0.7167857 17006.2500n 0.7167857 17016.2500n 0.7157857 17787.5000n 0.7157857
-+ 17797.5000n 0.7147857 18568.7500n 0.7147857 18578.7500n 0.7142857 19350.0000n 0.7142857 19360.0000n 0.7137857 20131.2500n 0.7137857
-+ 20141.2500n 0.7127857 20912.5000n 0.7127857 20922.5000n 0.7117857 21693.7500n 0.7117857 21703.7500n 0.7102857 22475.0000n 0.7102857
-+ 22485.0000n 0.7087857 23256.2500n 0.7087857 23266.2500n 0.7067857 24037.5000n 0.7067857 24047.5000n 0.7042857 24818.7500n 0.7042857
-+ 24828.7500n 0.6671429 25600.0000n 0.6671429 25610.0000n 0.6646429 26381.2500n 0.6646429 26391.2500n 0.6626429 27162.5000n 0.6626429
-+ 27172.5000n 0.6611429 27943.7500n 0.6611429 27953.7500n 0.6596429 28725.0000n 0.6596429 28735.0000n 0.6586429 29506.2500n 0.6586429
-+ 29516.2500n 0.6576429 30287.5000n 0.6576429 30297.5000n 0.6571429 31068.7500n 0.6571429 31078.7500n 0.6566429 31850.0000n 0.6566429
-+ 31860.0000n 0.6556429 32631.2500n 0.6556429 32641.2500n 0.6546429 33412.5000n 0.6546429 33422.5000n 0.6531429 34193.7500n 0.6531429
-+ 34203.7500n 0.6516429 34975.0000n 0.6516429 34985.0000n 0.6496429 35756.2500n 0.6496429 35766.2500n 0.6471429 36537.5000n 0.6471429
++ 0.0000n 0.7433333 2162.5000n 0.7433333 2172.5000n 0.7408333 2943.7500n 0.7408333 2953.7500n 0.7388333 3725.0000n 0.7388333
++ 3735.0000n 0.7373333 4506.2500n 0.7373333 4516.2500n 0.7358333 5287.5000n 0.7358333 5297.5000n 0.7348333 6068.7500n 0.7348333
++ 6078.7500n 0.7338333 6850.0000n 0.7338333 6860.0000n 0.7333333 7631.2500n 0.7333333 7641.2500n 0.7328333 8412.5000n 0.7328333
++ 8422.5000n 0.7318333 9193.7500n 0.7318333 9203.7500n 0.7308333 9975.0000n 0.7308333 9985.0000n 0.7293333 10756.2500n 0.7293333
++ 10766.2500n 0.7278333 11537.5000n 0.7278333 11547.5000n 0.7258333 12318.7500n 0.7258333 12328.7500n 0.7233333 13100.0000n 0.7233333
++ 13110.0000n 0.6988889 13881.2500n 0.6988889 13891.2500n 0.6963889 14662.5000n 0.6963889 14672.5000n 0.6943889 15443.7500n 0.6943889
++ 15453.7500n 0.6928889 16225.0000n 0.6928889 16235.0000n 0.6913889 17006.2500n 0.6913889 17016.2500n 0.6903889 17787.5000n 0.6903889
++ 17797.5000n 0.6893889 18568.7500n 0.6893889 18578.7500n 0.6888889 19350.0000n 0.6888889 19360.0000n 0.6883889 20131.2500n 0.6883889
++ 20141.2500n 0.6873889 20912.5000n 0.6873889 20922.5000n 0.6863889 21693.7500n 0.6863889 21703.7500n 0.6848889 22475.0000n 0.6848889
++ 22485.0000n 0.6833889 23256.2500n 0.6833889 23266.2500n 0.6813889 24037.5000n 0.6813889 24047.5000n 0.6788889 24818.7500n 0.6788889
++ 24828.7500n 0.6544444 25600.0000n 0.6544444 25610.0000n 0.6519444 26381.2500n 0.6519444 26391.2500n 0.6499444 27162.5000n 0.6499444
++ 27172.5000n 0.6484444 27943.7500n 0.6484444 27953.7500n 0.6469444 28725.0000n 0.6469444 28735.0000n 0.6459444 29506.2500n 0.6459444
++ 29516.2500n 0.6449444 30287.5000n 0.6449444 30297.5000n 0.6444444 31068.7500n 0.6444444 31078.7500n 0.6439444 31850.0000n 0.6439444
++ 31860.0000n 0.6429444 32631.2500n 0.6429444 32641.2500n 0.6419444 33412.5000n 0.6419444 33422.5000n 0.6404444 34193.7500n 0.6404444
++ 34203.7500n 0.6389444 34975.0000n 0.6389444 34985.0000n 0.6369444 35756.2500n 0.6369444 35766.2500n 0.6344444 36537.5000n 0.6344444
 + 36547.5000n 0.6100000 37318.7500n 0.6100000 37328.7500n 0.6075000 38100.0000n 0.6075000 38110.0000n 0.6055000 38881.2500n 0.6055000
 + 38891.2500n 0.6040000 39662.5000n 0.6040000 39672.5000n 0.6025000 40443.7500n 0.6025000 40453.7500n 0.6015000 41225.0000n 0.6015000
 + 41235.0000n 0.6005000 42006.2500n 0.6005000 42016.2500n 0.6000000 42787.5000n 0.6000000 42797.5000n 0.5995000 43568.7500n 0.5995000
 + 43578.7500n 0.5985000 44350.0000n 0.5985000 44360.0000n 0.5975000 45131.2500n 0.5975000 45141.2500n 0.5960000 45912.5000n 0.5960000
 + 45922.5000n 0.5945000 46693.7500n 0.5945000 46703.7500n 0.5925000 47475.0000n 0.5925000 47485.0000n 0.5900000 48256.2500n 0.5900000
-+ 48266.2500n 0.5528571 49037.5000n 0.5528571 49047.5000n 0.5503571 49818.7500n 0.5503571 49828.7500n 0.5483571 50600.0000n 0.5483571
-+ 50610.0000n 0.5468571 51381.2500n 0.5468571 51391.2500n 0.5453571 52162.5000n 0.5453571 52172.5000n 0.5443571 52943.7500n 0.5443571
-+ 52953.7500n 0.5433571 53725.0000n 0.5433571 53735.0000n 0.5428571 54506.2500n 0.5428571 54516.2500n 0.5423571 55287.5000n 0.5423571
-+ 55297.5000n 0.5413571 56068.7500n 0.5413571 56078.7500n 0.5403571 56850.0000n 0.5403571 56860.0000n 0.5388571 57631.2500n 0.5388571
-+ 57641.2500n 0.5373571 58412.5000n 0.5373571 58422.5000n 0.5353571 59193.7500n 0.5353571 59203.7500n 0.5328571 59975.0000n 0.5328571
-+ 59985.0000n 0.4957143 60756.2500n 0.4957143 60766.2500n 0.4932143 61537.5000n 0.4932143 61547.5000n 0.4912143 62318.7500n 0.4912143
-+ 62328.7500n 0.4897143 63100.0000n 0.4897143 63110.0000n 0.4882143 63881.2500n 0.4882143 63891.2500n 0.4872143 64662.5000n 0.4872143
-+ 64672.5000n 0.4862143 65443.7500n 0.4862143 65453.7500n 0.4857143 66225.0000n 0.4857143 66235.0000n 0.4852143 67006.2500n 0.4852143
-+ 67016.2500n 0.4842143 67787.5000n 0.4842143 67797.5000n 0.4832143 68568.7500n 0.4832143 68578.7500n 0.4817143 69350.0000n 0.4817143
-+ 69360.0000n 0.4802143 70131.2500n 0.4802143 70141.2500n 0.4782143 70912.5000n 0.4782143 70922.5000n 0.4757143 71693.7500n 0.4757143
-+ 71703.7500n 0.4385714 72475.0000n 0.4385714 72485.0000n 0.4360714 73256.2500n 0.4360714 73266.2500n 0.4340714 74037.5000n 0.4340714
-+ 74047.5000n 0.4325714 74818.7500n 0.4325714 74828.7500n 0.4310714 75600.0000n 0.4310714 75610.0000n 0.4300714 76381.2500n 0.4300714
-+ 76391.2500n 0.4290714 77162.5000n 0.4290714 77172.5000n 0.4285714 77943.7500n 0.4285714 77953.7500n 0.4280714 78725.0000n 0.4280714
-+ 78735.0000n 0.4270714 79506.2500n 0.4270714 79516.2500n 0.4260714 80287.5000n 0.4260714 80297.5000n 0.4245714 81068.7500n 0.4245714
-+ 81078.7500n 0.4230714 81850.0000n 0.4230714 81860.0000n 0.4210714 82631.2500n 0.4210714 82641.2500n 0.4185714 83412.5000n 0.4185714
-+ 83422.5000n 0.7514286 84193.7500n 0.7514286 84203.7500n 0.7489286 84975.0000n 0.7489286 84985.0000n 0.7469286 85756.2500n 0.7469286
-+ 85766.2500n 0.7454286 86537.5000n 0.7454286 86547.5000n 0.7439286 87318.7500n 0.7439286 87328.7500n 0.7429286 88100.0000n 0.7429286
-+ 88110.0000n 0.7419286 88881.2500n 0.7419286 88891.2500n 0.7414286 89662.5000n 0.7414286 89672.5000n 0.7409286 90443.7500n 0.7409286
-+ 90453.7500n 0.7399286 91225.0000n 0.7399286 91235.0000n 0.7389286 92006.2500n 0.7389286 92016.2500n 0.7374286 92787.5000n 0.7374286
-+ 92797.5000n 0.7359286 93568.7500n 0.7359286 93578.7500n 0.7339286 94350.0000n 0.7339286 94360.0000n 0.7314286 95131.2500n 0.7314286
-+ 95141.2500n 0.8114286 95912.5000n 0.8114286 95922.5000n 0.8089286 96693.7500n 0.8089286 96703.7500n 0.8069286 97475.0000n 0.8069286
-+ 97485.0000n 0.8054286 98256.2500n 0.8054286 98266.2500n 0.8039286 99037.5000n 0.8039286 99047.5000n 0.8029286 99818.7500n 0.8029286
-+ 99828.7500n 0.8019286 100600.0000n 0.8019286 100610.0000n 0.8014286 101381.2500n 0.8014286 101391.2500n 0.8009286 102162.5000n 0.8009286
-+ 102172.5000n 0.7999286 102943.7500n 0.7999286 102953.7500n 0.7989286 103725.0000n 0.7989286 103735.0000n 0.7974286 104506.2500n 0.7974286
-+ 104516.2500n 0.7959286 105287.5000n 0.7959286 105297.5000n 0.7939286 106068.7500n 0.7939286 106078.7500n 0.7914286 )
++ 48266.2500n 0.5655556 49037.5000n 0.5655556 49047.5000n 0.5630556 49818.7500n 0.5630556 49828.7500n 0.5610556 50600.0000n 0.5610556
++ 50610.0000n 0.5595556 51381.2500n 0.5595556 51391.2500n 0.5580556 52162.5000n 0.5580556 52172.5000n 0.5570556 52943.7500n 0.5570556
++ 52953.7500n 0.5560556 53725.0000n 0.5560556 53735.0000n 0.5555556 54506.2500n 0.5555556 54516.2500n 0.5550556 55287.5000n 0.5550556
++ 55297.5000n 0.5540556 56068.7500n 0.5540556 56078.7500n 0.5530556 56850.0000n 0.5530556 56860.0000n 0.5515556 57631.2500n 0.5515556
++ 57641.2500n 0.5500556 58412.5000n 0.5500556 58422.5000n 0.5480556 59193.7500n 0.5480556 59203.7500n 0.5455556 59975.0000n 0.5455556
++ 59985.0000n 0.5211111 60756.2500n 0.5211111 60766.2500n 0.5186111 61537.5000n 0.5186111 61547.5000n 0.5166111 62318.7500n 0.5166111
++ 62328.7500n 0.5151111 63100.0000n 0.5151111 63110.0000n 0.5136111 63881.2500n 0.5136111 63891.2500n 0.5126111 64662.5000n 0.5126111
++ 64672.5000n 0.5116111 65443.7500n 0.5116111 65453.7500n 0.5111111 66225.0000n 0.5111111 66235.0000n 0.5106111 67006.2500n 0.5106111
++ 67016.2500n 0.5096111 67787.5000n 0.5096111 67797.5000n 0.5086111 68568.7500n 0.5086111 68578.7500n 0.5071111 69350.0000n 0.5071111
++ 69360.0000n 0.5056111 70131.2500n 0.5056111 70141.2500n 0.5036111 70912.5000n 0.5036111 70922.5000n 0.5011111 71693.7500n 0.5011111
++ 71703.7500n 0.4766667 72475.0000n 0.4766667 72485.0000n 0.4741667 73256.2500n 0.4741667 73266.2500n 0.4721667 74037.5000n 0.4721667
++ 74047.5000n 0.4706667 74818.7500n 0.4706667 74828.7500n 0.4691667 75600.0000n 0.4691667 75610.0000n 0.4681667 76381.2500n 0.4681667
++ 76391.2500n 0.4671667 77162.5000n 0.4671667 77172.5000n 0.4666667 77943.7500n 0.4666667 77953.7500n 0.4661667 78725.0000n 0.4661667
++ 78735.0000n 0.4651667 79506.2500n 0.4651667 79516.2500n 0.4641667 80287.5000n 0.4641667 80297.5000n 0.4626667 81068.7500n 0.4626667
++ 81078.7500n 0.4611667 81850.0000n 0.4611667 81860.0000n 0.4591667 82631.2500n 0.4591667 82641.2500n 0.4566667 83412.5000n 0.4566667
++ 83422.5000n 0.7133333 84193.7500n 0.7133333 84203.7500n 0.7108333 84975.0000n 0.7108333 84985.0000n 0.7088333 85756.2500n 0.7088333
++ 85766.2500n 0.7073333 86537.5000n 0.7073333 86547.5000n 0.7058333 87318.7500n 0.7058333 87328.7500n 0.7048333 88100.0000n 0.7048333
++ 88110.0000n 0.7038333 88881.2500n 0.7038333 88891.2500n 0.7033333 89662.5000n 0.7033333 89672.5000n 0.7028333 90443.7500n 0.7028333
++ 90453.7500n 0.7018333 91225.0000n 0.7018333 91235.0000n 0.7008333 92006.2500n 0.7008333 92016.2500n 0.6993333 92787.5000n 0.6993333
++ 92797.5000n 0.6978333 93568.7500n 0.6978333 93578.7500n 0.6958333 94350.0000n 0.6958333 94360.0000n 0.6933333 95131.2500n 0.6933333
++ 95141.2500n 0.7733333 95912.5000n 0.7733333 95922.5000n 0.7708333 96693.7500n 0.7708333 96703.7500n 0.7688333 97475.0000n 0.7688333
++ 97485.0000n 0.7673333 98256.2500n 0.7673333 98266.2500n 0.7658333 99037.5000n 0.7658333 99047.5000n 0.7648333 99818.7500n 0.7648333
++ 99828.7500n 0.7638333 100600.0000n 0.7638333 100610.0000n 0.7633333 101381.2500n 0.7633333 101391.2500n 0.7628333 102162.5000n 0.7628333
++ 102172.5000n 0.7618333 102943.7500n 0.7618333 102953.7500n 0.7608333 103725.0000n 0.7608333 103735.0000n 0.7593333 104506.2500n 0.7593333
++ 104516.2500n 0.7578333 105287.5000n 0.7578333 105297.5000n 0.7558333 106068.7500n 0.7558333 106078.7500n 0.7533333 )
 
 * X2 DRIVE
 * Above its loop bandwidth ota2 drives x2 through about 10 kOhm, which sets how fast x2
 * recovers from the resonator charge and the comparator kickback.
 rxp x2ps x2p 10k
 rxn x2ns x2n 10k
-* integrator output capacitance, 0.35 pF
-xcxp x2p 0 cap_cmim w=15.3u l=15.3u
-xcxn x2n 0 cap_cmim w=15.3u l=15.3u
+* integrator output capacitance, Ci2 = 0.45 pF
+xcxp x2p 0 cap_cmim w=17.32u l=17.32u
+xcxn x2n 0 cap_cmim w=17.32u l=17.32u
 
 * RESONATOR LOAD
-* int1's 22 fF resonator capacitors sample the opposite x2 line in P1D, the edge on which
+* int1's 28.3 fF resonator capacitors sample the opposite x2 line in P1D, the edge on which
 * PC rises, and return to VCM in P2D. The top plates sit at VCMI in both phases here.
 * VCM follows the x2 common mode, which int2's CMFB sets from it.
 vcm vcm 0 pwl(0.0000n 0.6000000 83412.5000n 0.6000000 83422.5000n 0.5700000 95131.2500n 0.5700000 95141.2500n 0.6300000)
 vcmi vcmi 0 0.7
-xcgp vcmi gbp cap_cmim w=3.83u l=3.83u
+xcgp vcmi gbp cap_cmim w=4.34u l=4.34u
 xmgxpn gbp p1d x2n 0 sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmgxpp gbp p1db x2n vdda sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmgmpn gbp p2d vcm 0 sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmgmpp gbp p2db vcm vdda sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xcgn vcmi gbn cap_cmim w=3.83u l=3.83u
+xcgn vcmi gbn cap_cmim w=4.34u l=4.34u
 xmgxnn gbn p1d x2p 0 sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmgxnp gbn p1db x2p vdda sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmgmnn gbn p2d vcm 0 sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
@@ -297,7 +298,7 @@ while w lt nwindows
     let below = base + nflip - 1
     let above = base + nflip
     let trip = (xs[$&below] + xs[$&above])/2
-    let ideal = (j - 3)*0.8/7
+    let ideal = (j - 3)*0.8/9
     let error_mv = (trip - ideal)*1e3
     echo "comparator $&j at $&common mV: trip error $&error_mv mV"
     let worst_cm = max(worst_cm, abs(error_mv))

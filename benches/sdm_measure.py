@@ -123,7 +123,9 @@ def bitstream(time, signal, k, threshold, undefined):
 
 
 def measure(time, signal, options):
-    ranges = {"window": options.window, "startup": options.startup, "test": options.test_cycles}
+    ranges = {"window": options.window, "startup": options.startup}
+    if options.test_cycles is not None:
+        ranges["test"] = options.test_cycles
     for label, (first, last) in ranges.items():
         if first < 0 or last < first:
             raise MeasureError("cycle range %s %d..%d is empty or negative" % (label, first, last))
@@ -171,10 +173,12 @@ def measure(time, signal, options):
 
     # TEST INPUT
     test = signal["test"]
-    first, last = options.test_cycles
-    held = (time >= cycle_start(first) - TOLERANCE_S) & (time <= cycle_start(last) + PERIOD_S / 2)
-    if not np.all(test[held] > threshold):
-        raise MeasureError("TEST is not high over cycles %d..%d" % (first, last))
+    if options.test_cycles is not None:
+        first, last = options.test_cycles
+        held = ((time >= cycle_start(first) - TOLERANCE_S)
+                & (time <= cycle_start(last) + PERIOD_S / 2))
+        if not np.all(test[held] > threshold):
+            raise MeasureError("TEST is not high over cycles %d..%d" % (first, last))
     window = span(time, *options.window)
     if not np.all(test[window] < threshold):
         raise MeasureError("TEST is not low over cycles %d..%d" % options.window)
@@ -199,7 +203,7 @@ def measure(time, signal, options):
     supply = time_mean(time, delivered, cycle_start(options.window[0]),
                        cycle_start(options.window[1] + 1))
 
-    return [
+    figures = [
         ("cycles", cycles, "%d"),
         ("input_mean", expected, "%.4f"),
         ("mean_error_pct", 100 * abs(cycle_mean(*options.window) - expected), "%.4f"),
@@ -207,8 +211,10 @@ def measure(time, signal, options):
         ("int2_peak_v", int2, "%.4f"),
         ("startup_cm_mv", 1e3 * max(common), "%.3f"),
         ("supply_ua", 1e6 * supply, "%.2f"),
-        ("test_mean_pct", 100 * abs(cycle_mean(*options.test_cycles)), "%.4f"),
     ]
+    if options.test_cycles is not None:
+        figures.append(("test_mean_pct", 100 * abs(cycle_mean(*options.test_cycles)), "%.4f"))
+    return figures
 
 
 def parse(argv):
@@ -219,11 +225,13 @@ def parse(argv):
     parser.add_argument("--startup", type=int, nargs=2, default=(40, 50), metavar=("FIRST", "LAST"))
     parser.add_argument("--test-cycles", type=int, nargs=2, default=(10, 29),
                         metavar=("FIRST", "LAST"))
+    parser.add_argument("--no-test-mode", action="store_true",
+                        help="the run has no TEST cycles; no test_mean_pct is printed")
     parser.add_argument("--vcm", type=float, default=0.6, help="integrator output common mode, V")
     options = parser.parse_args(argv)
     options.window = tuple(options.window)
     options.startup = tuple(options.startup)
-    options.test_cycles = tuple(options.test_cycles)
+    options.test_cycles = None if options.no_test_mode else tuple(options.test_cycles)
     return options
 
 

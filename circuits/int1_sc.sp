@@ -167,13 +167,14 @@ XCIN18 SUMN OUTN cap_cmim w=18.26u l=18.26u
 XCIN19 SUMN OUTN cap_cmim w=18.26u l=18.26u
 
 * RESONATOR
-* 22 fF samples the opposite x2 side in P1 and returns to VCM in P2, giving -g x2 with g = 0.0022
-XCGP TPP GBP cap_cmim w=3.83u l=3.83u
+* 28.3 fF samples the opposite x2 side in P1 and returns to VCM in P2, giving -g x2 with
+* g = 0.00283: x2 is 7/9 of the unscaled loop's, so g is 9/7 of 0.0022 and a2 g stays 0.0031
+XCGP TPP GBP cap_cmim w=4.34u l=4.34u
 XMGXPn GBP P1D X2N VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMGXPp GBP P1DB X2N VDDA sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMGMPn GBP P2D VCM VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMGMPp GBP P2DB VCM VDDA sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XCGN TPN GBN cap_cmim w=3.83u l=3.83u
+XCGN TPN GBN cap_cmim w=4.34u l=4.34u
 XMGXNn GBN P1D X2P VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMGXNp GBN P1DB X2P VDDA sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMGMNn GBN P2D VCM VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u

@@ -1,13 +1,13 @@
 .subckt int2_sc X1P X1N VCM VCMI VREFP VREFN SUMP SUMN OUTP OUTN CMFB VBN P1 P1B P1D P1DB P2 P2B P2D P2DB UP0 UP1 UP2 UP3 UP4 UP5 UP6 UPB0 UPB1 UPB2 UPB3 UPB4 UPB5 UPB6 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DNB0 DNB1 DNB2 DNB3 DNB4 DNB5 DNB6 VDDA VSS
 
 * POSITIVE SAMPLING
-* Cs2 = 0.5 pF for a2 = 1.43; x1 gate is mid-rail, as in the first integrator
+* Cs2 = 0.5 pF for a2 = 0.5p / 0.45p = 1.11; x1 gate is mid-rail, as in the first integrator
 XCS2P TPP BSP cap_cmim w=18.26u l=18.26u
 XMSXPn BSP P1D X1P VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMSXPp BSP P1DB X1P VDDA sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMSMPn BSP P2D VCM VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMSMPp BSP P2DB VCM VDDA sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-* 50 fF DAC units, b2 = 7 x 50f / 0.35p = 1
+* 50 fF DAC units, b2 = 7 x 50f / 0.45p = 7/9
 XCDP0 TPP BDP0 cap_cmim w=5.77u l=5.77u
 XMDP0n BDP0 P1D VCM VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMDP0p BDP0 P1DB VCM VDDA sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
@@ -45,13 +45,13 @@ XMRP6p BDP6 UPB6 VREFP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 XMRP6n BDP6 DN6 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NEGATIVE SAMPLING
-* Cs2 = 0.5 pF for a2 = 1.43; x1 gate is mid-rail, as in the first integrator
+* Cs2 = 0.5 pF for a2 = 0.5p / 0.45p = 1.11; x1 gate is mid-rail, as in the first integrator
 XCS2N TPN BSN cap_cmim w=18.26u l=18.26u
 XMSXNn BSN P1D X1N VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMSXNp BSN P1DB X1N VDDA sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMSMNn BSN P2D VCM VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMSMNp BSN P2DB VCM VDDA sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-* 50 fF DAC units, b2 = 7 x 50f / 0.35p = 1
+* 50 fF DAC units, b2 = 7 x 50f / 0.45p = 7/9
 XCDN0 TPN BDN0 cap_cmim w=5.77u l=5.77u
 XMDN0n BDN0 P1D VCM VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMDN0p BDN0 P1DB VCM VDDA sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
@@ -89,7 +89,9 @@ XMRN6p BDN6 DNB6 VREFP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 XMRN6n BDN6 UP6 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INTEGRATING CAPACITORS
-* 7 units of 50 fF a side, matched to the DAC units
+* 9 units of 50 fF a side, matched to the DAC units. Ci2 = 0.45 pF scales x2 by 7/9
+* against a1 a2 = 1/2 and k b2 = 2 with k = 2: x2 peaked at 0.63 to 0.65 V at 0.75 FS
+* with 7 units, above the 0.6 V limit, and the thresholds and the resonator follow.
 XCIP0 SUMP OUTP cap_cmim w=5.77u l=5.77u
 XCIP1 SUMP OUTP cap_cmim w=5.77u l=5.77u
 XCIP2 SUMP OUTP cap_cmim w=5.77u l=5.77u
@@ -97,6 +99,8 @@ XCIP3 SUMP OUTP cap_cmim w=5.77u l=5.77u
 XCIP4 SUMP OUTP cap_cmim w=5.77u l=5.77u
 XCIP5 SUMP OUTP cap_cmim w=5.77u l=5.77u
 XCIP6 SUMP OUTP cap_cmim w=5.77u l=5.77u
+XCIP7 SUMP OUTP cap_cmim w=5.77u l=5.77u
+XCIP8 SUMP OUTP cap_cmim w=5.77u l=5.77u
 XCIN0 SUMN OUTN cap_cmim w=5.77u l=5.77u
 XCIN1 SUMN OUTN cap_cmim w=5.77u l=5.77u
 XCIN2 SUMN OUTN cap_cmim w=5.77u l=5.77u
@@ -104,6 +108,8 @@ XCIN3 SUMN OUTN cap_cmim w=5.77u l=5.77u
 XCIN4 SUMN OUTN cap_cmim w=5.77u l=5.77u
 XCIN5 SUMN OUTN cap_cmim w=5.77u l=5.77u
 XCIN6 SUMN OUTN cap_cmim w=5.77u l=5.77u
+XCIN7 SUMN OUTN cap_cmim w=5.77u l=5.77u
+XCIN8 SUMN OUTN cap_cmim w=5.77u l=5.77u
 
 * TOP-PLATE SWITCHES
 * PMOS with the well at VCMI, so no body effect at 0.7 V; opened before the bottom plates

@@ -3,7 +3,7 @@
 XLAD VREFP VREFN tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 VSS ladder
 
 * COMPARATORS
-* Comparator j takes TAP(4+j) against TAP(10-j), a threshold of (j-3) x 0.8/7 V on x2.
+* Comparator j takes TAP(4+j) against TAP(10-j), a threshold of (j-3) x 0.8/9 V on x2.
 XC0 X2P X2N tap4 tap10 PC Q0 qb0 VDDA VSS comparator
 XC1 X2P X2N tap5 tap9 PC Q1 qb1 VDDA VSS comparator
 XC2 X2P X2N tap6 tap8 PC Q2 qb2 VDDA VSS comparator

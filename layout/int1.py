@@ -12,7 +12,7 @@ OUT = ROOT / "build" / "layout"
 # Slots are (column, row) of a 10 x 9 grid whose outer ring is dummies. Each index k
 # has its P unit and its N unit point-symmetric about the array centre.
 UNIT = 18.26  # cap_cmim side of one 0.5 pF unit
-RESONATOR = 3.83
+RESONATOR = 4.34  # cap_cmim side of the 28.3 fF resonator
 COLUMNS, ROWS = 10, 9
 PITCH_X = 22.0
 PITCH_Y = 30.0

@@ -19,25 +19,29 @@ BAND_HZ = FS_HZ / (2 * OSR)
 FULL_SCALE_V = 0.8                            # differential peak, VREFP - VREFN
 UNITS = 7                                     # DAC units per side, comparators
 LSB_V = 2 * FULL_SCALE_V / UNITS
-THRESHOLDS_V = FULL_SCALE_V / UNITS * np.arange(-3, 4)
 IDEAL_LEVELS_V = FULL_SCALE_V * (2 * np.arange(UNITS + 1) - UNITS) / UNITS
 
 # CAPACITORS
 CU = 0.5e-12                                  # int1 sampling and DAC unit
 CI = 20 * CU
-CG = 22e-15                                   # resonator, x2 into int1
+MIM_F_PER_UM2 = 1.5e-15                       # cap_cmim
+CG = 4.34**2 * MIM_F_PER_UM2                  # resonator, x2 into int1, 28.3 fF
 CS2 = 0.5e-12
-CI2 = 0.35e-12
 CU2 = 50e-15                                  # int2 DAC unit
+CI2 = 9 * CU2                                 # 9 units: x2 is 7/9 of the k = 2 loop's
 
 # COEFFICIENTS
 A1 = UNITS * CU / CI
 A2 = CS2 / CI2
 B2 = UNITS * CU2 / CI2
 G = CG / CI
+QUANTIZER_GAIN = 2 / B2                       # output step over threshold step, k b2 = 2
+
+# THRESHOLDS
+# The ladder's taps span 7/9 of the references, so the thresholds scale with x2.
+THRESHOLDS_V = B2 * FULL_SCALE_V / UNITS * np.arange(-3, 4)
 
 # MISMATCH AND NOISE
-MIM_F_PER_UM2 = 1.5e-15                       # cap_cmim
 MISMATCH_PCT_UM = 1.0                         # sigma = 1 % / sqrt(area in um2)
 NOISE_V = 20e-6                               # input-referred, in band
 
@@ -124,7 +128,7 @@ def zero_frequency_hz(g=G, a2=A2):
     return np.sqrt(a2 * g) * FS_HZ / (2 * np.pi)
 
 
-def stf_dc_gain(a1=A1, a2=A2, g=G, k=2.0):
+def stf_dc_gain(a1=A1, a2=A2, g=G, k=QUANTIZER_GAIN):
     return k * a1 * a2 / (a2 * g + k * a1 * a2)
 
 

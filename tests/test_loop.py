@@ -61,19 +61,21 @@ def test_sndr_rejects_bad_input(bitstream, signal_bin):
 
 @pytest.mark.parametrize("j", range(-3, 4))
 def test_quantizer_steps_at_thresholds(j):
-    threshold = j * 0.8 / 7
+    threshold = j * 0.8 / 9
     assert loop.quantize(threshold - 1e-9) == j + 3
     assert loop.quantize(loop.THRESHOLDS_V[j + 3]) == j + 3
     assert loop.quantize(threshold + 1e-9) == j + 4
 
 
 def test_quantizer_thresholds_and_gain():
-    assert np.allclose(loop.THRESHOLDS_V, [-0.342857, -0.228571, -0.114286, 0, 0.114286,
-                                           0.228571, 0.342857], atol=1e-6)
+    # The ladder's inner 14 of 18 segments: thresholds 0.8/9 V apart on x2.
+    assert np.allclose(loop.THRESHOLDS_V, [-0.266667, -0.177778, -0.088889, 0, 0.088889,
+                                           0.177778, 0.266667], atol=1e-6)
 
-    # One threshold step moves v by two, so k = 2 with no extra factor.
+    # One threshold step moves v by 18/7, and k b2 = 2 with b2 = 7/9.
     steps = np.diff(loop.IDEAL_LEVELS_V)
-    assert np.allclose(steps / np.diff(loop.THRESHOLDS_V)[0], 2.0)
+    assert np.allclose(steps / np.diff(loop.THRESHOLDS_V)[0], 18 / 7)
+    assert loop.QUANTIZER_GAIN * loop.B2 == pytest.approx(2.0)
 
 
 def test_quantizer_full_scale_codes():
@@ -92,10 +94,10 @@ def test_quantizer_rejects_nan():
 
 def test_coefficients():
     assert loop.A1 == pytest.approx(0.35)
-    assert loop.A2 == pytest.approx(1.43, abs=0.005)
-    assert loop.B2 == pytest.approx(1.0)
-    assert 2 * loop.A1 * loop.A2 == pytest.approx(1.0, abs=0.002)
-    assert loop.G == pytest.approx(0.0022)
+    assert loop.A2 == pytest.approx(1.111, abs=0.001)
+    assert loop.B2 == pytest.approx(7 / 9)
+    assert loop.QUANTIZER_GAIN * loop.A1 * loop.A2 == pytest.approx(1.0)
+    assert loop.G == pytest.approx(0.002825, abs=2e-6)
     assert loop.zero_frequency_hz() == pytest.approx(11.5e3, abs=200)
 
 
@@ -152,7 +154,7 @@ def reference_loop(u, levels, a1, g):
         m = int(np.sum(x2 > loop.THRESHOLDS_V))
         codes.append(m)
         x1, x2 = (x1 + a1 * (sample - levels[m]) - g * x2,
-                  x2 + loop.A2 * x1 - loop.B2 * (2 * m - 7) / 7 * 0.8)
+                  x2 + loop.A2 * x1 - loop.B2 * (0.8 * (2 * m - 7) / 7))
     return np.array(codes)
 
 
@@ -325,10 +327,13 @@ def test_pattern_search_finds_the_worst_in_either_order(order):
 
 
 def test_trip_limit_in_range_and_doubled_costs_more():
-    limit = loop.trip_limit_v(WORST, steps=6, **SHORT)
+    # 2**14 samples scatter by about 0.5 dB between runs of 1 mV trip errors, as much as
+    # the loss sought, so this case takes 2**15 samples and eight seeded starts.
+    longer = dict(samples=2**15, signal_bin=79, states=8)
+    limit = loop.trip_limit_v(WORST, steps=6, **longer)
     assert 1e-3 < limit < 8e-3
-    assert loop.trip_loss_db(limit, WORST, **SHORT) < 0.5
-    assert loop.trip_loss_db(2 * limit, WORST, **SHORT) > 0.5
+    assert loop.trip_loss_db(limit, WORST, **longer) < 0.5
+    assert loop.trip_loss_db(2 * limit, WORST, **longer) > 0.5
 
 
 @pytest.mark.parametrize("pattern, magnitude", [
@@ -370,7 +375,7 @@ def test_window_error_counts_the_stf_gain():
 def test_offset_limit_known_answer():
     assert loop.offset_limit_mv(0.36) == pytest.approx(0.5 * 0.5 / 100 * 800)
     assert loop.offset_limit_mv(0.36, share=1.0) == pytest.approx(4.0)
-    assert loop.OFFSET_REFERRAL == pytest.approx(1.049, abs=5e-4)
+    assert loop.OFFSET_REFERRAL == pytest.approx(1.051, abs=5e-4)
 
 
 @pytest.mark.parametrize("arguments", [

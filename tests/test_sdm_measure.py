@@ -222,6 +222,29 @@ def test_test_mean(capsys, tmp_path):
     assert passes(capsys, bench, tmp_path)["test_mean_pct"] == pytest.approx(100 / 7, abs=1e-4)
 
 
+def test_no_test_mode(capsys, tmp_path):
+    # The 0.75 FS bench keeps TEST low from the ramp: 100-cycle window from cycle 20,
+    # codes 6 and 7 in turn (mean 13/14 of the way, 0.857 of FS), no test figure.
+    bench = Bench()
+    bench.test_end = 0.0
+    bench.level = 0.75
+    bench.codes[:] = [6 + k % 2 for k in range(CYCLES)]
+    figures = passes(capsys, bench, tmp_path, "--window", "20", "119", "--startup", "10", "20",
+                     "--no-test-mode")
+    assert "test_mean_pct" not in figures
+    assert figures["input_mean"] == pytest.approx(0.75)
+    assert figures["mean_error_pct"] == pytest.approx(100 * (6 / 7 - 0.75), abs=1e-4)
+    # Without the option the same file fails: TEST never went high.
+    fails(capsys, bench.write(tmp_path), "TEST is not high", "--window", "20", "119",
+          "--startup", "10", "20")
+
+
+def test_no_test_mode_still_needs_test_low(capsys, tmp_path):
+    bench = Bench()                           # TEST high to cycle 30, inside a window from 20
+    fails(capsys, bench.write(tmp_path), "TEST is not low", "--window", "20", "119",
+          "--startup", "10", "20", "--no-test-mode")
+
+
 def test_sampled_at_falling_edge(capsys, tmp_path):
     # Codes differ at the rise, at rise + 100 ns and after the fall, so only
     # the falling edge gives 6 (5/7 of full scale).

@@ -15,9 +15,11 @@ The case reads the centre of every unit from the array plan of the layout script
 | Figure | Along x | Along y |
 |---|---|---|
 | largest DAC level error, ppm of FS | 0.0071 | 0.0000 |
-| SQNR loss at 0.75 FS, dB | 0.019 | 0.000 |
+| SQNR loss at 0.75 FS, dB | -0.134 | 0.000 |
 
-The requirement is a loss under 0.5 dB in each direction, and the drawn array meets it with the pair sums cancelling the gradient to rounding. To show that the case can fail, the script also moves each N unit into the column of its P unit (mirrored about the x axis only). The same gradient along x then gives a level error of 348.8 ppm of FS and costs 5.89 dB.
+A negative loss is the scatter of the chaotic loop, about 0.1 dB between runs with any change of trajectory.
+
+The requirement is a loss under 0.5 dB in each direction, and the drawn array meets it with the pair sums cancelling the gradient to rounding. To show that the case can fail, the script also moves each N unit into the column of its P unit (mirrored about the x axis only). The same gradient along x then gives a level error of 348.8 ppm of FS and costs 5.79 dB.
 
 ## Quantizer trip points
 
@@ -27,9 +29,11 @@ The limit is then found by bisection on that pattern between 0 and 20 mV, in 10 
 
 | Figure | Value |
 |---|---|
-| trip-point error limit, differential x2 | 3.30 mV |
-| loss at the limit | 0.463 dB |
-| loss at twice the limit | 1.402 dB |
+| trip-point error limit, differential x2 | 2.70 mV |
+| loss at the limit | 0.415 dB |
+| loss at twice the limit | 1.708 dB |
+
+These are from `python3 model/loop.py` with int2 scaled to 7/9 (Ci2 of nine units, thresholds 0.8/9 V apart). With the unscaled loop (thresholds 0.8/7 V apart) the limit was 3.30 mV, so it follows the threshold spacing.
 
 Note that the comparator has an offset sigma of about 7 mV and systematic trip errors of 5 to 8 mV (see the note Quantizer trip points moved by kickback). This row is therefore expected to bind. The limit is conservative for random errors, because random signs seldom line up in this pattern.
 
@@ -48,14 +52,16 @@ The offset is untrimmed and adds to the mean with either sign, which is why it g
 | offset limit referred to the modulator input | 1.73 mV |
 | the same at the ota1 pins | 1.64 mV |
 
-The limit applies to the input-referred offset that ota1_ac prints. The referral factor is (Cs + Cg + Cw)/Cs = 1.049 with Cs = 3.5 pF, Cg = 22 fF and Cw = 150 fF. Ci does not enter it, because a constant offset at the summing node moves no charge on Ci from one cycle to the next.
+The limit applies to the input-referred offset that ota1_ac prints. The referral factor is (Cs + Cg + Cw)/Cs = 1.051 with Cs = 3.5 pF, Cg = 28.3 fF and Cw = 150 fF. Ci does not enter it, because a constant offset at the summing node moves no charge on Ci from one cycle to the next.
 
 ## int1 output common mode
 
-The architecture gives the integrator swing as 0.6 V differential peak around VCM = 0.6 V and no separate per-side figure, so we take the ota1 output range as 0.30 V to 0.90 V on each side. Each side swings half of x1 about the output common mode. With the x1 peak of the loop at 0.75 FS (0.495 V), a common-mode shift of either sign must stay under 0.30 V minus 0.2475 V.
+The architecture gives the integrator swing as 0.6 V differential peak around VCM = 0.6 V and no separate per-side figure, so we take the ota1 output range as 0.30 V to 0.90 V on each side. Each side swings half of x1 about the output common mode. With the x1 peak of the loop at 0.75 FS (0.496 V), a common-mode shift of either sign must stay under 0.30 V minus 0.248 V.
 
 | Figure | Value |
 |---|---|
-| x1 common-mode limit against VCM | 52.4 mV |
+| x1 common-mode limit against VCM | 51.8 mV |
 
 The transistors swing above the ideal loop. With the 0.542 V x1 peak seen on transistors at 0.75 FS (design review, DR15) the same range leaves 29 mV, close to the 30 mV of the startup row.
+
+The tables are from `python3 model/loop.py` on the loop with Ci2 of nine units and the 28.3 fF resonator (model, not transistors).

@@ -80,7 +80,7 @@ Three fixed-seed samples at tt (`signoff sim signoff/ricta.toml BENCH --corner t
 
 Each bench also prints the magnitude (input_offset_abs_mv, x1_cm_error_abs_mv) for a row with a lone maximum.
 
-ota1_ac refers the OTA offset to the modulator input through the top-plate charge of int1. The top plates move from VCMI to the summing node in each P2, so the offset moves (Cs + Cg + Cw) vos against Cs (u - v) from the input, with Cs = 3.5 pF, the resonator Cg = 22 fF and the top-plate wiring Cw = 150 fF. The modulator then converts u - 1.049 vos. The junctions of the top-plate switches add about 1 % and are left out. The x1 common-mode error is read at the end of the 2 us P2 of int1_settle, against VCM at the int1 pin.
+ota1_ac refers the OTA offset to the modulator input through the top-plate charge of int1. The top plates move from VCMI to the summing node in each P2, so the offset moves (Cs + Cg + Cw) vos against Cs (u - v) from the input, with Cs = 3.5 pF, the resonator Cg = 28.3 fF and the top-plate wiring Cw = 150 fF. The modulator then converts u - 1.051 vos. The junctions of the top-plate switches add about 1 % and are left out. The x1 common-mode error is read at the end of the 2 us P2 of int1_settle, against VCM at the int1 pin.
 
 ## Testbenches
 
