@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/ricta.toml
 
-.PHONY: check test signoff pending sdm sdm_inputs loop corners layout crossings probe
+.PHONY: check test signoff pending sdm sdm_inputs loop corners layout crossings probe notes_tables
 
 # project tests, the pending list, then the whole sign-off
 check: test pending layout signoff
@@ -39,6 +39,11 @@ sdm_inputs:
 	    signoff sim $(CONFIG) sdm --corner $$corner --at level=$(SDM_LEVELS) --at sine_hz=0,10e3 2>&1; \
 	    echo "exit status $$?"; } | tee doc/sdm-inputs/$$corner.txt; \
 	done
+
+# Per-corner tables of doc/notes from the last sign-off run. RUN names that run and goes
+# into the line under every table, e.g. make notes_tables RUN="clean-clone CI run at commit abc1234"
+notes_tables:
+	$(PYTHON) tools/notes_tables.py build/signoff/ricta --run "$(RUN)"
 
 # difference equations, peaks, SQNR and the DAC mismatch sweep
 loop:
