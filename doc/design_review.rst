@@ -156,11 +156,15 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
    * - DR15
      - No transistor run goes above 0.5 FS, where x2 would come near 0.6 V.
      - medium
-     - *Open.* Whole runs at 0.75 FS now go through: int2 peaks at 0.613 to
-       0.625 V at tt (deck runs) and 0.630 to 0.652 V at fast_cold
-       (``make sdm_inputs``), over 0.6 V, while int1 stays under 0.56 V.
-       Headroom through int2's capacitor ratios is still to come.
-     - ``swing_075fs`` in ``signoff/pending``; ``doc/sdm-inputs/``.
+     - *Fixed.* With seven Ci2 units int2 peaked at 0.632 to 0.652 V at
+       0.75 FS (``make sdm_inputs``), a settled 0.51 V plus a 0.12 V kick at
+       the start of P2. Ci2 now has nine units, the ladder's taps span 7/9 of
+       the references and the resonator is 28.3 fF, so x2 is 7/9 as large with
+       the same NTF. The sdm075 bench (0.75 FS DC, 100 cycles after start-up)
+       gives int2 peaks of 0.457 to 0.504 V and int1 peaks of 0.535 to
+       0.559 V at the four corners (``signoff sim``, schematic).
+     - Own rows ``dc_mean_075``, ``int1_swing_075`` and ``int2_swing_075`` at
+       every corner; doc/notes/int2-swing-scaling.md.
    * - DR16
      - The ``sdm`` run stops with 'timestep too small' at a CLK edge or at the
        P1D and PC edge. The node that ngspice names is only the first
