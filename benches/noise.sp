@@ -76,9 +76,14 @@ set wide_v = $&onoise_total
 
 * RESISTOR NOISE CHECK
 * A one-point noise run with a device summary confirms that the nulling resistor,
-* a poly resistor, contributes noise.
+* a poly resistor, contributes noise. Extraction numbers the devices of ota1 anew, so
+* the rppd from x1 to zp is looked up in the cells netlist of this run.
 noise v(sum1p, sum1n) vbeta dec 1 1meg 1meg 1
-let rz_noise = onoise_n.xo1.xr3.nr1
+set filetype = ascii
+write noise_devices.raw
+shell python3 $ROOT/benches/nulling_resistor.py cells.spice noise_devices.raw nulling_resistor.raw xo1
+load nulling_resistor.raw
+let rz_noise = rz_density
 set rz_v = $&rz_noise
 echo "rz_density = $rz_v"
 if $inband_v > 0 and $wide_v > 0 and $rz_v > 0

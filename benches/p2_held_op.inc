@@ -22,8 +22,6 @@ meas tran tr_x1p find v(x1p) at=2390n
 meas tran tr_x1n find v(x1n) at=2390n
 meas tran tr_x2p find v(x2p) at=2390n
 meas tran tr_x2n find v(x2n) at=2390n
-let tr_d1 = tr_sum1n - tr_sum1p
-let tr_d2 = tr_sum2n - tr_sum2p
 set tr_sum1p = $&tr_sum1p
 set tr_sum1n = $&tr_sum1n
 set tr_cmfb1 = $&tr_cmfb1
@@ -34,38 +32,31 @@ set tr_x1p = $&tr_x1p
 set tr_x1n = $&tr_x1n
 set tr_x2p = $&tr_x2p
 set tr_x2n = $&tr_x2n
-set tr_d1 = $&tr_d1
-set tr_d2 = $&tr_d2
 set hold_s1p = $tr_sum1p
-set hold_d1 = $tr_d1
-set hold_c1 = $tr_cmfb1
 set hold_s2p = $tr_sum2p
-set hold_d2 = $tr_d2
-set hold_c2 = $tr_cmfb2
 
 * HELD OPERATING POINT
-* Gate leakage drops a little across the holds, so the sources are corrected
-* three times toward the transient levels.
-repeat 4
+* The servos hold each output difference and each output common mode less CMFB at
+* their transient levels. Gate leakage drops a little across the P summing-node holds,
+* so those are corrected twice toward the transient.
+alter vcmw1 dc = 0
+alter vcmw2 dc = 0
+let target = (tr_x1p + tr_x1n)/2 - tr_cmfb1
+alter vcmt1 dc = target
+let target = tr_x1p - tr_x1n
+alter vdmt1 dc = target
+let target = (tr_x2p + tr_x2n)/2 - tr_cmfb2
+alter vcmt2 dc = target
+let target = tr_x2p - tr_x2n
+alter vdmt2 dc = target
+repeat 3
   alter vhs1p dc = $hold_s1p
-  alter vhs1n dc = $hold_d1
-  alter vhc1 dc = $hold_c1
   alter vhs2p dc = $hold_s2p
-  alter vhs2n dc = $hold_d2
-  alter vhc2 dc = $hold_c2
   op
   let next = $hold_s1p + $tr_sum1p - v(sum1p)
   set hold_s1p = $&next
-  let next = $hold_d1 + $tr_d1 - (v(sum1n) - v(sum1p))
-  set hold_d1 = $&next
-  let next = $hold_c1 + $tr_cmfb1 - v(cmfb1)
-  set hold_c1 = $&next
   let next = $hold_s2p + $tr_sum2p - v(sum2p)
   set hold_s2p = $&next
-  let next = $hold_d2 + $tr_d2 - (v(sum2n) - v(sum2p))
-  set hold_d2 = $&next
-  let next = $hold_c2 + $tr_cmfb2 - v(cmfb2)
-  set hold_c2 = $&next
 end
 
 * CHECK AGAINST THE TRANSIENT

@@ -69,19 +69,45 @@ xcwx2n x2n 0 cparasitic c=40f
 .nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(sum1p)=0.7 v(sum1n)=0.7 v(sum2p)=0.7 v(sum2n)=0.7
 
 * OPERATING-POINT HOLDS
-* The summing nodes and the CMFB nets float in P2. Each is held through 10 MOhm at
-* the level the transient settles to. The N side is held as an offset from the P side
-* so that the small differential level keeps its precision. The holds are noiseless
-* because they are no part of the circuit.
+* The summing nodes and the CMFB nets float in P2. Each is held through 10 MOhm. The
+* P summing node is held at a fixed level, the N summing node and the CMFB net through
+* the servos below. The holds are noiseless because they are no part of the circuit.
 rhs1p sum1p hs1p 10meg noisy=0
 vhs1p hs1p 0 0.7
 rhs1n sum1n hs1n 10meg noisy=0
-vhs1n hs1n hs1p 0
+ehs1n hs1n hs1p dm1 0 1
 rhc1 cmfb1 hc1 10meg noisy=0
-vhc1 hc1 0 0.42
+ehc1 hc1 0 cm1 0 1
 rhs2p sum2p hs2p 10meg noisy=0
 vhs2p hs2p 0 0.7
 rhs2n sum2n hs2n 10meg noisy=0
-vhs2n hs2n hs2p 0
+ehs2n hs2n hs2p dm2 0 1
 rhc2 cmfb2 hc2 10meg noisy=0
-vhc2 hc2 0 0.42
+ehc2 hc2 0 cm2 0 1
+
+* HOLD SERVOS
+* With fixed holds both OTAs ran open loop, and their differential outputs (about 2300
+* times the summing-node difference at slow_cold) were finer than the solver resolves
+* through 10 MOhm, so ops fell back to the transient op. Each servo integrates its
+* error on 1 F instead: at DC the error is zero, and from 10 Hz up the hold is a fixed
+* level. The differential error is the output difference less vdmt. The common-mode
+* error is the output common mode less CMFB, vcmt and vcmw times (VCM - VBN); keeping
+* CMFB in it gives the op a slope even while the outputs sit at a rail.
+bdm1 0 dm1 i=-1e-6*(v(x1p) - v(x1n) - v(dmt1))
+cdm1 dm1 0 1
+rdm1 dm1 0 1e12 noisy=0
+vdmt1 dmt1 0 0
+bcm1 0 cm1 i=1e-6*((v(x1p) + v(x1n))/2 - v(cmfb1) - v(cmt1) - v(cmw1)*(v(vcm) - v(vbn)))
+ccm1 cm1 0 1
+rcm1 cm1 0 1e12 noisy=0
+vcmt1 cmt1 0 0
+vcmw1 cmw1 0 1
+bdm2 0 dm2 i=-1e-6*(v(x2p) - v(x2n) - v(dmt2))
+cdm2 dm2 0 1
+rdm2 dm2 0 1e12 noisy=0
+vdmt2 dmt2 0 0
+bcm2 0 cm2 i=1e-6*((v(x2p) + v(x2n))/2 - v(cmfb2) - v(cmt2) - v(cmw2)*(v(vcm) - v(vbn)))
+ccm2 cm2 0 1
+rcm2 cm2 0 1e12 noisy=0
+vcmt2 cmt2 0 0
+vcmw2 cmw2 0 1
