@@ -64,8 +64,7 @@ xcwx2p x2p 0 cparasitic c=40f
 xcwx2n x2n 0 cparasitic c=40f
 
 * NEWTON START
-* Both OTAs run open loop in the held operating point, so the outputs and summing
-* nodes get a starting guess; without it the op fails at fast_cold.
+* The outputs and summing nodes get a starting guess.
 .nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(sum1p)=0.7 v(sum1n)=0.7 v(sum2p)=0.7 v(sum2n)=0.7
 
 * OPERATING-POINT HOLDS
@@ -86,13 +85,12 @@ rhc2 cmfb2 hc2 10meg noisy=0
 ehc2 hc2 0 cm2 0 1
 
 * HOLD SERVOS
-* With fixed holds both OTAs ran open loop, and their differential outputs (about 2300
+* With fixed holds the OTAs ran open loop, and their differential outputs (about 2300
 * times the summing-node difference at slow_cold) were finer than the solver resolves
 * through 10 MOhm, so ops fell back to the transient op. Each servo integrates its
-* error on 1 F instead: at DC the error is zero, and from 10 Hz up the hold is a fixed
-* level. The differential error is the output difference less vdmt. The common-mode
-* error is the output common mode less CMFB, vcmt and vcmw times (VCM - VBN); keeping
-* CMFB in it gives the op a slope even while the outputs sit at a rail.
+* error on 1 F, so the error is zero at DC and the hold is a fixed level from 10 Hz up.
+* The common-mode error keeps CMFB in it, which gives the op a slope while an output
+* sits at a rail.
 bdm1 0 dm1 i=-1e-6*(v(x1p) - v(x1n) - v(dmt1))
 cdm1 dm1 0 1
 rdm1 dm1 0 1e12 noisy=0

@@ -56,10 +56,12 @@ doc/sdm-inputs/) and at tt (doc/notes/sdm-timestep-stop.md). At 0.75 FS int2 pea
 
 The first integrator is drawn (layout below) and its own configuration `signoff/int1.toml`
 passes DRC, LVS and extraction. The loop benches in `signoff/ricta.toml` still simulate the
-schematics: on the extracted ota1 and int1_sc, int1 settles in 106 ns at tt against 85 ns and
-ota1's differential margin is 66.3 degrees against 74.6, but ota1_loop finds no operating point
-at slow_cold and the loop benches take about five times as long
-(doc/notes/int1-extracted-in-loop.md, `signoff sim` runs, extracted).
+schematics. On the extracted ota1 and int1_sc every loop, settling and noise figure meets its
+limit at all four corners: ota1's differential margin is 62.8 to 70.7 degrees against 70.8 to
+92.1 on the schematic, and int1 settles in 99.5 to 132 ns against 62 to 167 ns. Those benches
+take about 1.5 times as long as on the schematic, and the sdm has not run on the extracted
+cells yet (doc/notes/int1-extracted-in-loop.md, `signoff sim` runs at commit 01a9c9d,
+extracted and schematic).
 
 The clean-clone `.ci/run` at commit 72cf4c4 took 74 minutes of wall time and 358 core-minutes
 on 8 cores (`/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running),

@@ -1,57 +1,92 @@
 # First integrator extracted in the loop benches
 
-We gave ota1 and int1_sc their layouts in a copy of `signoff/ricta.toml` (`layout = "build/layout/{cell}.gds"`, `parasitics = "c"`, and int1_sc compared with `build/layout/int1_sc.sp`, the copy without the wire estimate). Every bench that instantiates either cell then simulates the extracted netlist, which carries the drawn wiring in place of the `cparasitic` estimate. The committed `signoff/ricta.toml` still simulates their schematics, because `ota1_loop` fails at slow_cold on the extracted cells and the loop benches take about five times as long on them (below).
+We give ota1 and int1_sc their layouts in a copy of `signoff/ricta.toml` (`layout = "build/layout/{cell}.gds"` and `parasitics = "c"` on both cells, and `schematic = "build/layout/int1_sc.sp"` on int1_sc, the copy without the wire estimate). Every bench that instantiates either cell then simulates the extracted netlist, which carries the drawn wiring in place of the `cparasitic` estimate. The copy lives in `build/` and is not committed, and the committed `signoff/ricta.toml` still simulates the schematics of both cells.
 
 The models configuration has no drawn group, so it runs neither DRC nor LVS. The netgen match is part of the extraction and takes about 2 s for both cells. DRC and the LVS verdict stay with `signoff/int1.toml`.
 
-## Bench changes tried
+## Held operating point
 
-- `ota1_ac` already reads the OTA current from its own supply lead (`vota`), so it runs on the extracted ota1 at every corner with no change.
-- `p2_held_op.inc` corrected the CMFB holds toward the transient output common mode, after the summing-node and CMFB corrections it already had. The open-loop output common mode follows CMFB with a gain of about -72 at tt (extracted), so the step is a fraction of a millivolt on CMFB. The CMFB check of 20 mV still applies, and the summing nodes stay within microvolts of the transient. It is not committed, because it was run only at tt and slow_hot and does not hold at slow_cold.
-- `noise.sp` stops on the extracted ota1, because its resistor noise check reads `xo1.xr3`, which the extraction renumbers. Reading a bench-owned rppd of the same size instead ran, but it is not committed, because the check would then show only that the kit's rppd is noisy and no longer that the OTA's own nulling resistor contributes.
+The loop and noise benches hold the summing nodes and the CMFB nets of both integrators through 10 MOhm. Until now every hold was a fixed source, so both OTAs ran open loop in every op of the preset and of the held operating point. The differential output of an OTA is then its DC gain (2300 for ota1 at slow_cold) times the summing-node difference, and that difference is set through 10 MOhm. ngspice resolves node voltages to 1 uV (vntol) and branch currents to 1 pA (abstol, 10 uV across a hold), so x1p - x1n is fixed only to a few millivolts, while its own convergence test asks for 60 uV. Each op converged or not by chance, and already on the schematic every preset op needed gmin stepping.
 
-## Held operating point on the extracted cells
+At slow_cold on the extracted cells the first op that failed was op 7 of the first CMFB bisection (CMFB holds 0.477344 and 0.469531 V). It is the first op with both outputs inside their linear range (x1 at 0.66 V and x2 at 0.49 V on the schematic). Dynamic gmin, true gmin and source stepping failed, and the 10 us transient op that ngspice falls back to left x2 with 88 mV of difference, sum2p at 0.621 V against its 0.700 V hold and cmfb2 5 mV under its hold. The int2 bisection then followed that point. In the whole run 27 ops fell back, the settling transient started from the wrong preset and ended with the summing nodes at 0.823 V (int1) and 0.875 V (int2), and the check refused the held op.
 
-With CMFB held at its transient level, the extracted ota1 outputs missed their transient levels by 24.5 and 25.1 mV at tt (extracted, from the run in `layout-extracted-benches.md`). With the output correction, `ota1_loop` at tt (extracted) holds x1p at 0.6032 V against 0.6025 V in the transient and x1n at 0.6039 V against 0.6046 V. CMFB moves by 0.12 mV.
+We ran that one op alone, at the same holds, on several netlists:
+
+| Netlist, at op 7 of the preset (slow_cold) | Result | Time (s) |
+|---|---|---|
+| Schematic ota1 and int1_sc | converged | 2.5 |
+| Extracted ota1 and int1_sc, as the first op | converged | 7.8 to 8.1 |
+| Extracted ota1 and int1_sc, after ops 1 to 6 of the preset | transient op | 12 |
+| Schematic ota1, extracted int1_sc | transient op | 12 |
+| Same, CMFB hold of int2 at 0.45 V (x2 at the rail) | converged | 1.7 |
+| Same, CMFB hold of int1 at 0.45 V (x1 at the rail) | converged | 6.6 |
+| Same, CMFB holds closed through VBN + output common mode - VCM | transient op | 13 |
+| Same, summing-node difference closed by a servo on x1p - x1n and x2p - x2n | converged | 1.6 |
+
+Only the differential servo made the op converge reliably, and x1p - x1n came out at -1.9 to +0.9 mV across the converged runs at the same holds. The extracted netlists do not change the DC circuit beyond that noise level. int1_sc differs from its schematic only in the top-plate switches (16 fingers of 10 um in place of four 40 um devices), 34 dummy MIM units and 1,098 capacitors, and ota1 in its fingers, dummies and segmented resistors. No node of either cell floats at DC. The one node held by leakage alone is ENTX in the int1_sc enable logic (P1D and TEST both low), which the schematic has too, and tying it through 1 GOhm did not stop the fallbacks.
+
+## Servo holds
+
+`benches/p2_network.inc` keeps the P summing-node holds as sources and drives the N summing-node and CMFB holds from servos. Each servo is a 1 uS transconductance into 1 F with a 1 TOhm leak, so its error is zero at DC (within 1 uV) and its gain from error to hold is 1.6e-8 at 10 Hz and falls from there. The AC, noise and 2.4 to 3.2 us transient analyses therefore see fixed holds.
+
+| Hold | Error driven to zero |
+|---|---|
+| N summing node (offset from P) | x1p - x1n less vdmt |
+| CMFB net | output common mode less CMFB, less vcmt and vcmw (VCM - VBN) |
+
+- The preset (`p2_preset.inc`) uses vdmt = 0, vcmt = 0 and vcmw = 1, which nulls each output and puts it VCM - VBN above its CMFB net, as the bisection did. It takes two ops in place of 73.
+- The held operating point (`p2_held_op.inc`) sets vdmt and vcmt from the transient and vcmw = 0, so each output difference and each output common mode less CMFB match the transient. It corrects the P summing-node holds twice for the gate leakage, in three ops. The check against the transient (20 mV) is unchanged.
+- Keeping CMFB in the common-mode error gives the op a slope when an output sits at a rail. With the output common mode alone the held op at slow_cold failed again.
+
+After the change no op of the four benches falls back to a transient op at any corner, on either netlist. On the schematic the figures agree with the fixed holds within 0.02 degrees (ota1_loop at slow_cold, 92.137 against 92.130 degrees, and ota2_loop at tt, 73.584 degrees in both), so the tables in the other notes stand.
+
+## Nulling-resistor noise check
+
+`noise.sp` confirms from a device summary that the OTA's own nulling resistor contributes noise. The extraction numbers the devices of ota1 anew, so `benches/nulling_resistor.py` finds the rppd from x1 to zp in the run's `cells.spice` (xr3 on the schematic, x80 on the extracted ota1) and reads its density from the summary that the deck writes. The density is 0.344 nV/rtHz (schematic) and 0.354 nV/rtHz (extracted) at tt.
 
 ## Results
 
-Schematic figures are from `signoff sim` on the committed tree, extracted figures from `signoff sim` with the layout keys and the two bench changes above. Wall times are with the machine shared by other long runs.
+Schematic figures are from `signoff sim signoff/ricta.toml BENCH --corner CORNER` and extracted figures from `signoff sim build/ricta_extracted.toml BENCH --corner CORNER`, both with the benches of commit 01a9c9d (later commits change only comments), one bench at a time in each of two clones. Wall times are with the other cores busy.
 
-| Bench, figure | Corner | Schematic | Extracted | Wall time, schematic / extracted |
+| Bench, figure | Corner | Schematic | Extracted | Wall time (s), schematic / extracted |
 |---|---|---|---|---|
-| ota1_ac, gain_db | tt | 67.99 | 67.99 | 1 s / 2 s |
-| ota1_ac, gain_db | slow_hot | 63.91 | 63.92 | 1 s / 3 s |
-| ota1_ac, gain_db | slow_cold | 67.18 | 67.18 | 1 s / 2 s |
-| ota1_ac, gain_db | fast_cold | 71.71 | 71.72 | 1 s / 2 s |
-| ota1_loop, pm_dm_deg / pm_cm_deg | tt | 74.6 / 120.8 | 66.3 / 119.8 | 181 s / 901 s |
-| ota1_loop | slow_hot | 77.8 / 120.3 | 69.0 / 119.4 | 96 s / 267 s |
-| ota1_loop | slow_cold | 92.1 / 123.9 | no value, held op off the transient | 148 s / 844 s |
-| int1_settle, settle_ns | tt | 85.5 | 106.2 | 172 s / 721 s |
-| noise, input_uvrms | tt | 23.1 | 22.8 | 433 s / 753 s |
-| switches, worst gate (kOhm) | every corner | 2.03, 3.25, 3.92, 1.37 | same to 0.1 % | 3 to 6 s |
+| ota1_loop, pm_dm_deg / pm_cm_deg | tt | 74.59 / 120.80 | 66.34 / 119.82 | 34 / 44 |
+| ota1_loop | slow_hot | 77.77 / 120.27 | 68.97 / 119.39 | 27 / 40 |
+| ota1_loop | slow_cold | 92.14 / 123.93 | 70.74 / 122.66 | 30 / 46 |
+| ota1_loop | fast_cold | 70.79 / 120.32 | 62.76 / 119.26 | 39 / 43 |
+| int1_settle, settle_ns | tt | 85.5 | 106.3 | 49 / 65 |
+| int1_settle | slow_hot | 121.1 | 132.1 | 47 / 61 |
+| int1_settle | slow_cold | 166.6 | 109.6 | 45 / 78 |
+| int1_settle | fast_cold | 62.1 | 99.5 | 53 / 77 |
+| noise, input_uvrms | tt | 23.09 | 22.78 | 27 / 50 |
+| noise | slow_hot | 26.23 | 24.76 | 23 / 43 |
+| noise | slow_cold | 24.83 | 20.50 | 30 / 39 |
+| noise | fast_cold | 20.88 | 21.19 | 37 / 59 |
+| ota2_loop, pm_dm_deg / pm_cm_deg | tt | 73.58 / 122.06 | 72.31 / 120.91 | 25 / 45 |
+| ota2_loop | slow_hot | 75.68 / 120.73 | 74.58 / 119.68 | 23 / 67 |
+| ota2_loop | slow_cold | 76.66 / 124.70 | 75.40 / 123.53 | 38 / 43 |
+| ota2_loop | fast_cold | 71.31 / 122.74 | 69.84 / 121.48 | 35 / 53 |
 
-The drawn wiring lowers the ota1 differential phase margin from 74.6 to 66.3 degrees at tt (77.8 to 69.0 at slow_hot) and slows int1 settling from 85 to 106 ns. Both stay inside their limits. The switch figures do not change, because that bench sees only the devices of int1_sc.
+Every figure meets its limit on the extracted cells. The drawn wiring lowers the ota1 differential margin by 8 to 21 degrees, the least at 62.8 degrees (fast_cold) against 55. int1 settles 11 to 37 ns slower at tt, slow_hot and fast_cold, and 57 ns faster at slow_cold. There the schematic has its largest margin (92 degrees) and a slow tail, which the extracted loop at 71 degrees does not have. The extracted x1 also sits about 20 mV higher in the long P2 at slow_cold and ends 11.7 mV above VCM (1.9 mV on the schematic), from the same decks run directly with a waveform dump. ota2 loses about 1.2 degrees, because the drawn int1_sc adds 87 and 62 fF of wiring on x2p and x2n.
 
-At slow_cold the held operating point of `ota1_loop` fails on the extracted cells. Three of the four corrected ops and both output corrections end in ngspice's transient-op fallback, which stops before the 10 MOhm holds settle, so even the summing nodes sit 30 mV (int1) and 62 mV (int2) off their hold levels. The measured CMFB gain (-220) is then taken from a fallback point and is not trusted. The transient itself puts x1 at 0.621 and 0.661 V and the summing nodes at 0.645 V, against 0.602 and 0.601 V (x1) and 0.700 V (summing nodes) on the schematic at the same corner. That difference has not been checked against a longer transient yet.
+## Run time
 
-## Run time of the held operating points
+The 16 runs above took 560 s on the schematic and 851 s on the extracted cells. With the fixed holds the same benches took about five times as long on the extracted cells, almost all of it in the preset ops:
 
-Each `op` of the preset bisection (`p2_preset.inc`) starts with dynamic gmin stepping on the schematic as well. On the extracted cells the gmin stepping takes several times longer and falls back to true gmin, source stepping or a transient op more often. The operating points themselves agree: at slow_cold with the same holds, every node of int1_sc and ota1 is within 1.3 mV of the schematic (the open-loop outputs) and within 0.1 mV elsewhere.
+| Run | Schematic (s) | Extracted (s) |
+|---|---|---|
+| ota1_loop at slow_cold, fixed holds, wall | 160 | 844 |
+| ota1_loop at slow_cold, servo holds, wall | 30 | 46 |
+| First 11 preset ops at slow_cold, fixed holds, one ngspice run | 16 | 70 |
+| ota1_loop at tt, servo holds, op time | 9.8 | 7.4 |
+| ota1_loop at tt, servo holds, transient time | 27.1 | 32.4 |
+| ota1_loop at slow_cold, servo holds, op time | 5.4 | 5.4 |
+| noise at tt, servo holds, op and noise time | 4.9 | 5.0 |
+| int1_settle at tt, servo holds, op time | 5.2 | 4.7 |
+| int1_settle at tt, servo holds, transient time | 35.4 | 65.6 |
 
-We timed the first nine preset ops at slow_cold (ngspice run directly on the deck that `signoff sim` wrote, one process):
+Op time is the total analysis time of `rusage all` less the transient and AC time, from the same decks run directly with ngspice. The extracted cells now cost 20 to 30 % more transient time in ota1_loop and nearly twice the transient time in noise and int1_settle, and the ops cost the same on both netlists.
 
-| Netlist | Time (s) |
-|---|---|
-| Schematic ota1 and int1_sc | 8.6 |
-| Extracted ota1 and int1_sc | 37 to 39 |
-| Extracted, floating pieces tied by 1 GOhm instead of 1e15 Ohm | 43 |
-| Extracted, each 8-segment rhigh merged into one device | 42 |
-| Extracted, every extracted capacitor removed | 54 |
-| Extracted, `pre_layout=1` on every device | 45 |
-| Extracted, `.nodeset` on the top plates or on the ota1 inner nodes | 45 to 90 |
-| Schematic ota1, extracted int1_sc | 39 to 46 |
-| Extracted ota1, schematic int1_sc | 19 |
-| Schematic ota1, extracted int1_sc with the schematic top-plate switches | 23 |
+## Switching the configuration
 
-The 18 floating pieces in the extracted ota1 (`net_*_98_96`, one beside each resistor segment) are not the cause, and neither are the extracted capacitors. Most of the extra time comes with the extracted int1_sc, and part of it goes away when its top-plate switches are replaced by the schematic's single 40 um devices. The cause is not yet found at a node, so the loop benches on the extracted cells take about five times as long as on the schematic.
+The four P2 benches now give every figure on the extracted cells within their limits, at a cost of about 290 s over the 16 runs, and `ota1_ac` and `switches` ran on them before (`layout-extracted-benches.md`). The committed configuration would also send `sdm` and `sdm075` through the extracted cells. Neither has run on them, and the sdm already takes 46 to 59 minutes a corner on the schematics, so we keep the schematics in `signoff/ricta.toml` until the sdm has run on the extracted cells at every corner.

@@ -98,8 +98,8 @@ ota1_ac refers the OTA offset to the modulator input through the top-plate charg
 
 - ota1_ac holds the inputs at VCMI through 10 MOhm and closes the DC loop through 1 GOhm, so the input common mode stays at VCMI. A DC source from the sensed output common mode to CMFB stands in for the switched-capacitor CMFB, which keeps CMFB - VBN equal to the output common-mode error. The OTA current is read from its own supply lead, not from device probes, because the extracted netlist renumbers the devices. The offset is the input difference at the operating point less the output difference over the DC gain; a planted 1 mV source in series with INP read as -1.0002 mV (tt, schematic).
 - ota1_loop, ota2_loop, noise and int1_settle share one integrating-phase network: `benches/p2_network.inc` (supplies, references, phases, the common DAC codes, the quantizer, wiring and the operating-point holds), `benches/p2_preset.inc` (the hold preset) and `benches/p2_held_op.inc` (the settling transient, the held operating point and its check). Each testbench keeps its own input, its unit codes, the integrator and OTA instances and its analysis.
-- In the loop and noise benches the phase and DAC sources start in the P2 state, run two clock cycles and stay in P2. The summing nodes and both CMFB nets are then held through 10 MOhm at their transient levels, and the op is checked against the transient (20 mV on the held nets and on x1 and x2). ota1_loop and ota2_loop put a Tian probe in the OTA outputs for the differential and the common-mode loop gain. A bench prints no margin when the op check fails, when the loop gain never crosses 0 dB, or when its real part at the peak is negative, which marks a positive loop.
-- The preset bisects the CMFB holds so that each output starts VCM - VBN above its CMFB net, the charge that the refresh settles to, and the N summing-node holds so that each differential output starts at zero (see the note on the CMFB preset charge).
+- In the loop and noise benches the phase and DAC sources start in the P2 state, run two clock cycles and stay in P2. The summing nodes and both CMFB nets are then held through 10 MOhm, the P summing nodes at their transient levels and the N summing nodes and CMFB nets by servos that hold each output difference and each output common mode less CMFB at their transient levels. The op is checked against the transient (20 mV on the held nets and on x1 and x2). ota1_loop and ota2_loop put a Tian probe in the OTA outputs for the differential and the common-mode loop gain. A bench prints no margin when the op check fails, when the loop gain never crosses 0 dB, or when its real part at the peak is negative, which marks a positive loop.
+- The preset sets the CMFB servos so that each output starts VCM - VBN above its CMFB net, the charge that the refresh settles to, and the differential servos so that each differential output starts at zero (see the notes on the CMFB preset charge and on the first integrator extracted in the loop benches). The servos replaced open-loop holds, whose ops fell back to a transient op at slow_cold on the extracted cells.
 - int1_settle applies |u - v| = 0.46 V (u = +0.346 V, three DAC units up) in two consecutive cycles. The second P2 lasts 2 us and gives the final value, and the figure is the time from the P2 edge after which x1 stays within 0.05 % of the step.
 
 The planted fault `tests/faults/ota1_miller_quarter.patch` draws the ota1 Miller capacitors at a quarter of their area. Applied to a copy, it brings the ota1 differential phase margin at typical to 36.7 degrees, under the 55 degree limit.
