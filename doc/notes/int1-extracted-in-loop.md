@@ -6,7 +6,7 @@ The models configuration has no drawn group, so it runs neither DRC nor LVS. The
 
 ## Held operating point
 
-The loop and noise benches hold the summing nodes and the CMFB nets of both integrators through 10 MOhm. Until now every hold was a fixed source, so both OTAs ran open loop in every op of the preset and of the held operating point. The differential output of an OTA is then its DC gain (2300 for ota1 at slow_cold) times the summing-node difference, and that difference is set through 10 MOhm. ngspice resolves node voltages to 1 uV (vntol) and branch currents to 1 pA (abstol, 10 uV across a hold), so x1p - x1n is fixed only to a few millivolts, while its own convergence test asks for 60 uV. Each op converged or not by chance, and already on the schematic every preset op needed gmin stepping.
+The loop and noise benches hold the summing nodes and the CMFB nets of both integrators through 10 MOhm. With every hold a fixed source, both OTAs ran open loop in every op of the preset and of the held operating point. The differential output of an OTA is then its DC gain (2300 for ota1 at slow_cold) times the summing-node difference, and that difference is set through 10 MOhm. ngspice resolves node voltages to 1 uV (vntol) and branch currents to 1 pA (abstol, 10 uV across a hold), so x1p - x1n is fixed only to a few millivolts, while its own convergence test asks for 60 uV. Each op converged or not by chance, and already on the schematic every preset op needed gmin stepping.
 
 At slow_cold on the extracted cells the first op that failed was op 7 of the first CMFB bisection (CMFB holds 0.477344 and 0.469531 V). It is the first op with both outputs inside their linear range (x1 at 0.66 V and x2 at 0.49 V on the schematic). Dynamic gmin, true gmin and source stepping failed, and the 10 us transient op that ngspice falls back to left x2 with 88 mV of difference, sum2p at 0.621 V against its 0.700 V hold and cmfb2 5 mV under its hold. The int2 bisection then followed that point. In the whole run 27 ops fell back, the settling transient started from the wrong preset and ended with the summing nodes at 0.823 V (int1) and 0.875 V (int2), and the check refused the held op.
 
@@ -38,7 +38,7 @@ Only the differential servo made the op converge reliably, and x1p - x1n came ou
 - The held operating point (`p2_held_op.inc`) sets vdmt and vcmt from the transient and vcmw = 0, so each output difference and each output common mode less CMFB match the transient. It corrects the P summing-node holds twice for the gate leakage, in three ops. The check against the transient (20 mV) is unchanged.
 - Keeping CMFB in the common-mode error gives the op a slope when an output sits at a rail. With the output common mode alone the held op at slow_cold failed again.
 
-After the change no op of the four benches falls back to a transient op at any corner, on either netlist. On the schematic the figures agree with the fixed holds within 0.02 degrees (ota1_loop at slow_cold, 92.137 against 92.130 degrees, and ota2_loop at tt, 73.584 degrees in both), so the tables in the other notes stand.
+After the change no op of the four benches falls back to a transient op at any corner, on either netlist. On the schematic the figures agree with the fixed holds within 0.02 degrees (ota1_loop at tt, 74.586 against 74.575 degrees, at slow_cold, 92.137 against 92.130 degrees, and ota2_loop at tt, 73.584 degrees in both), so the tables in the other notes stand. int1_settle at tt still ends with x1 2.87 mV above VCM (schematic), as it did with the bisection.
 
 ## Nulling-resistor noise check
 
@@ -71,21 +71,24 @@ Every figure meets its limit on the extracted cells. The drawn wiring lowers the
 
 ## Run time
 
-The 16 runs above took 560 s on the schematic and 851 s on the extracted cells. With the fixed holds the same benches took about five times as long on the extracted cells, almost all of it in the preset ops:
+The 16 runs above took 560 s on the schematic and 851 s on the extracted cells. With the fixed holds the same benches took five to seven times as long on the extracted cells, almost all of it in the ops:
 
 | Run | Schematic (s) | Extracted (s) |
 |---|---|---|
-| ota1_loop at slow_cold, fixed holds, wall | 160 | 844 |
-| ota1_loop at slow_cold, servo holds, wall | 30 | 46 |
+| ota1_loop at tt, fixed holds, wall | 139 | 955 (no value) |
+| ota1_loop at tt, fixed holds, op time | 118 | 907 |
+| ota1_loop at slow_cold, fixed holds, wall | 160 | 844 (no value) |
 | First 11 preset ops at slow_cold, fixed holds, one ngspice run | 16 | 70 |
+| ota1_loop at tt, servo holds, wall | 34 | 44 |
 | ota1_loop at tt, servo holds, op time | 9.8 | 7.4 |
 | ota1_loop at tt, servo holds, transient time | 27.1 | 32.4 |
+| ota1_loop at slow_cold, servo holds, wall | 30 | 46 |
 | ota1_loop at slow_cold, servo holds, op time | 5.4 | 5.4 |
 | noise at tt, servo holds, op and noise time | 4.9 | 5.0 |
 | int1_settle at tt, servo holds, op time | 5.2 | 4.7 |
 | int1_settle at tt, servo holds, transient time | 35.4 | 65.6 |
 
-Op time is the total analysis time of `rusage all` less the transient and AC time, from the same decks run directly with ngspice. The extracted cells now cost 20 to 30 % more transient time in ota1_loop and nearly twice the transient time in noise and int1_settle, and the ops cost the same on both netlists.
+Op time is the total analysis time of `rusage all` less the transient and AC time. The fixed-hold rows at tt come from `signoff sim` with the benches of commit 77aa570 and `rusage all` added to `ota1_loop.sp`, and the servo rows from the decks of the runs above, run directly with ngspice. With the committed fixed holds the extracted ota1_loop also fails its check at tt (x1 164 mV off the transient after 13 transient-op fallbacks). The extracted cells now cost 20 to 30 % more transient time in ota1_loop and nearly twice the transient time in noise and int1_settle, and the ops cost the same on both netlists.
 
 ## Switching the configuration
 
