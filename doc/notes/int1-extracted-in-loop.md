@@ -46,7 +46,7 @@ After the change no op of the four benches falls back to a transient op at any c
 
 ## Results
 
-Schematic figures are from `signoff sim signoff/ricta.toml BENCH --corner CORNER` and extracted figures from `signoff sim build/ricta_extracted.toml BENCH --corner CORNER`, both with the benches of commit 01a9c9d (later commits change only comments), one bench at a time in each of two clones. Wall times are with the other cores busy.
+Schematic figures are from `signoff sim signoff/ricta.toml BENCH --corner CORNER` and extracted figures from `signoff sim build/ricta_extracted.toml BENCH --corner CORNER`, both with the benches of commit 01a9c9d (later commits change only comments), one bench at a time in each of two clones. Wall times are with the other cores busy. signoff marks the extracted rows "schematic" in `values.csv`, because the other cells of each bench have no layout, while the `cells.spice` of each run holds the extracted ota1 and int1_sc.
 
 | Bench, figure | Corner | Schematic | Extracted | Wall time (s), schematic / extracted |
 |---|---|---|---|---|
