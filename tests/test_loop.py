@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -415,3 +418,16 @@ def test_common_mode_limit_holds_the_loop_outputs():
 def test_common_mode_limit_rejects_bad_input(peak, low, high):
     with pytest.raises(ValueError):
         loop.common_mode_limit_mv(peak, low, high)
+
+
+# MISMATCH ROWS
+
+def test_mismatch_rows_carry_the_derived_limits():
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "ricta.toml").read_text())
+    rows = {row["name"]: row for row in config["spec"]}
+    _, x1, _ = loop.run_loop(loop.sine())
+    assert rows["ota1_offset_mismatch"]["max"] == pytest.approx(
+        loop.offset_limit_mv(loop.window_error_pct()), abs=0.005)
+    assert rows["int1_cm_mismatch"]["max"] == pytest.approx(
+        loop.common_mode_limit_mv(np.abs(x1).max()), abs=0.05)
+    assert rows["ota1_offset_mismatch"]["samples"] == rows["int1_cm_mismatch"]["samples"] == 3
