@@ -28,6 +28,6 @@ The sdm075 bench runs the modulator at 0.75 FS DC from the end of the supply ram
 | slow_cold | 0.4286 % | 0.5354 V | 0.4568 V | 9.148 mV | 196.19 uA | 880 | 29.0 min |
 | fast_cold | 0.1429 % | 0.5403 V | 0.5043 V | 21.211 mV | 213.53 uA | 917 | 30.4 min |
 
-int2 now peaks 0.10 to 0.15 V under the limit. int1, which the scaling does not touch, peaks at up to 0.559 V at slow_hot, so it carries the smaller margin at 0.75 FS.
+int2 now peaks 0.10 to 0.15 V under the limit. At the 0.5 FS bench (`signoff sim signoff/ricta.toml sdm --corner tt`, same circuits, schematic) it peaks at 0.381 V against 0.482 V before, with the mean error at 0.1429 % of FS, int1 at 0.415 V, start-up at 9.8 mV and the supply at 209.5 uA. int1, which the scaling does not touch, peaks at up to 0.559 V at slow_hot, so it carries the smaller margin at 0.75 FS.
 
 Other benches at tt on the same circuits (`signoff sim`, schematic): ota2_loop gives 73.6 degrees of differential phase margin (77.1 before) at a 6.9 MHz crossover, because the larger Ci2 raises the feedback factor, and quantizer_check gives trip errors of 0.50 mV at the ladder midpoint and 6.5 mV with the common mode 30 mV off (13.0 mV before). signoff/int1.toml passes with the larger resonator drawn.
