@@ -51,8 +51,12 @@ rejected. The kit's PSP model has no Newton limiting, and ngspice restarts a fai
 from its last iterate, so no smaller step recovered. The sdm bench now places breakpoints just
 before every CLK edge and sets trtol = 1 with reltol = 1e-3, and every run since has gone
 through, including DC inputs of +-0.75 FS and 0.75 FS sines at fast_cold (`make sdm_inputs`,
-doc/sdm-inputs/) and at tt (doc/notes/sdm-timestep-stop.md). At 0.75 FS int2 peaks at 0.61 to
-0.65 V, over the 0.6 V limit, so the loop still needs headroom on x2 (signoff/pending).
+doc/sdm-inputs/) and at tt (doc/notes/sdm-timestep-stop.md).
+
+With seven Ci2 units int2 peaked at 0.61 to 0.65 V at 0.75 FS, over the 0.6 V limit, so Ci2
+now has nine units and x2 is 7/9 as large with the same noise transfer function (design
+above, doc/notes/int2-swing-scaling.md). The `sdm075` bench runs the modulator at 0.75 FS DC
+for 100 cycles after start-up at every corner, with own rows on both peaks and the mean.
 
 The first integrator is drawn (layout below) and its own configuration `signoff/int1.toml`
 passes DRC, LVS and extraction. The loop benches in `signoff/ricta.toml` still simulate the
@@ -147,6 +151,7 @@ bitstream mean of cycles 10 to 29 to be within 5 % of FS of zero.
 | the GDS of ota1 and int1_sc | `make layout` |
 | each block's shortest bench at the corner crossings, outside CI | `make crossings` |
 | the Newton-iterate probe for ngspice's OSDI devices, used in the sdm stop note | `make probe` |
+| the per-corner tables of the notes from the last sign-off run | `make notes_tables RUN="..."` |
 
 The sign-off command `signoff` is a required tool. It comes with the machine, not
 from a registry, and `.ci/run` fails when it or ngspice is missing. Its last line
@@ -162,6 +167,6 @@ everything that failed stands in `signoff/pending`.
 | `model/` | the loop script (difference equations, quantizer, SNDR) |
 | `signoff/` | `ricta.toml`, the locked `ricta.limits.toml`, `int1.toml` for the drawn integrator, and `pending` |
 | `layout/` | the klayout.db script that draws ota1 and int1_sc |
-| `tools/` | a preload probe that logs ngspice's OSDI instances whose Newton iterates leave the supply range (diagnosis only, not used by CI) |
+| `tools/` | `notes_tables.py`, which writes the per-corner tables of the notes from a sign-off run, and a preload probe that logs ngspice's OSDI instances whose Newton iterates leave the supply range (diagnosis only, not used by CI) |
 | `tests/` | pytest tests, planted faults in `tests/faults/` (the Miller capacitor and a unit wired to its neighbour's switch) |
 | `doc/` | the design review table and notes on design failures |

@@ -93,3 +93,7 @@ Op time is the total analysis time of `rusage all` less the transient and AC tim
 ## Switching the configuration
 
 The four P2 benches now give every figure on the extracted cells within their limits, at a cost of about 290 s over the 16 runs, and `ota1_ac` and `switches` ran on them before (`layout-extracted-benches.md`). The committed configuration would also send `sdm` and `sdm075` through the extracted cells. Neither has run on them, and the sdm already takes 46 to 59 minutes a corner on the schematics, so we keep the schematics in `signoff/ricta.toml` until the sdm has run on the extracted cells at every corner.
+
+## Whole modulator on the extracted cells
+
+`signoff sim build/ricta_extracted.toml sdm075 --corner tt` (the configuration copy with the layout keys, on the circuits and benches of commit 86bebcb, ten runs on 8 cores) ran through at 0.75 FS DC: mean error 0.1429 % of FS, int1 peak 0.568 V against 0.555 V on the schematic, int2 peak 0.456 V against 0.486 V, start-up 10.6 mV, supply 209.4 uA. It took 38 minutes and 117,154 time points, against 29 minutes and 117,999 points on the schematic with eight runs on 8 cores. The sdm bench and the other corners have not run on the extracted cells.
