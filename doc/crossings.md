@@ -1,17 +1,18 @@
 # Corner crossings
 
-The sign-off corners pair slow transistors with slow passives and fast with fast. We also run each block's shortest bench once at the crossings that the specified ranges (1.08 to 1.32 V, -20 to 85 C) allow. This is outside CI. The run is made by `python3 benches/crossings.py --jobs 1`, which writes `build/crossings/ricta_crossings.toml` (the modulator's configuration plus the new crossings as corners) and runs `signoff sim build/crossings/ricta_crossings.toml BENCH --corner NAME` for each bench and crossing. slow_cold is already a sign-off corner and is run as it stands. HBT corners follow the passives, and no HBT is in the design. Every figure below is from the schematic, with int1_sc carrying no wire-load estimate.
+The sign-off corners pair slow transistors with slow passives and fast with fast. We also run each block's shortest bench once at the crossings that the specified ranges (1.08 to 1.32 V, -20 to 85 C) allow. This is outside CI. The run is made by `python3 benches/crossings.py --jobs 2` (`make crossings` runs one bench at a time), which writes `build/crossings/ricta_crossings.toml` (the modulator's configuration plus the new crossings as corners) and runs `signoff sim build/crossings/ricta_crossings.toml BENCH --corner NAME` for each bench and crossing. slow_cold is already a sign-off corner and is run as it stands. HBT corners follow the passives, and no HBT is in the design. Every figure below is from the schematic.
 
-The two passive crossings are taken at 1.2 V and 27 C. No worse supply or temperature was searched for them.
+The figures are from the circuits of commit 40b5a76 (int2 scaled to 7/9, degenerated comparator, larger P2D driver, int1_sc with its wire estimate). ota1_ac, switches, dacdrv_check, clkgen_check and quantizer_check ran with the benches of commit 77aa570, and int1_settle and ota2_loop were rerun with those of commit c0e2e84, whose held operating point is set by servos. The two passive crossings are taken at 1.2 V and 27 C. No worse supply or temperature was searched for them.
 
 ## Findings
 
-- Every row that was measured at a crossing is met. The smallest margins are ota1_gain at fast_hot_low (64.4 dB against 60 dB) and the mid-rail gates at slow_cold (3.92 kOhm against 5 kOhm).
-- quantizer_check at slow_cold stopped with "comparator 0 has no trip inside its window in sweep 0" and nine more such errors, so quantizer_threshold and quantizer_thermometer were not measured there. The quantizer_check deck and the comparator were being changed while this ran, so the quantizer and clkgen figures are provisional.
-- int1_settle at slow_cold started x1 at the wrong level (x1_final_v = -0.279 V against 0.32 V at the other crossings), so its 161.1 ns and 1.03 mV are not trusted. The sign-off corner run of the same bench (`signoff sim signoff/ricta.toml int1_settle --corner slow_cold`) gave 161 ns and 1.96 mV with x1_final_v = 0.322 V.
+- Every row measured at a crossing is met. The smallest margins are ota1_gain at fast_hot_low (64.4 dB against 60 dB), the mid-rail gates at slow_cold (3.92 kOhm against 5 kOhm) and the trip error over the x2 common-mode range at slow_fast_rc (13 mV against 20 mV).
+- With the benches of commit 77aa570, int1_settle at slow_cold settled in 722 ns with x1 43 mV above VCM. Its held operating point had landed on a second solution of the open-loop holds, as the note on the extracted first integrator explains, and the transient started there. The servo holds removed it, and the rerun gave 166.6 ns and 1.9 mV, the same as the sign-off corner.
 - ota1_ac prints offsets near 1e-8 mV because these runs carry no mismatch.
 
 ## Figures
+
+This section is the output of `python3 benches/crossings.py --report-only` (generated, build/crossings/crossings.md) over the kept logs of the runs above.
 
 | Crossing | Process | VDDA, VDDD (V) | Temperature (C) | Resistors, capacitors |
 |---|---|---|---|---|
@@ -36,8 +37,8 @@ The two passive crossings are taken at 1.2 V and 27 C. No worse supply or temper
 | vdda_ua | 148.3 | 162.4 | 153.5 | 160.8 |
 | gain_db | 67.18 | 64.43 | 67.42 | 68.57 |
 | ota1_offset_mv | -4.331e-08 | -4.726e-09 | 1.575e-08 | -5.418e-08 |
-| input_offset_mv | 4.544e-08 | 4.959e-09 | -1.653e-08 | 5.685e-08 |
-| input_offset_abs_mv | 4.544e-08 | 4.959e-09 | 1.653e-08 | 5.685e-08 |
+| input_offset_mv | 4.552e-08 | 4.967e-09 | -1.656e-08 | 5.694e-08 |
+| input_offset_abs_mv | 4.552e-08 | 4.967e-09 | 1.656e-08 | 5.694e-08 |
 
 | Row | Crossing | Status | Figure |
 |---|---|---|---|
@@ -50,52 +51,56 @@ The two passive crossings are taken at 1.2 V and 27 C. No worse supply or temper
 
 | Figure | slow_cold | fast_hot_low | slow_fast_rc | fast_slow_rc |
 |---|---|---|---|---|
-| sum1p_v | 0.6999 | 0.6978 | 0.6999 | 0.6982 |
-| sum1n_v | 0.6999 | 0.6978 | 0.6999 | 0.6982 |
-| cmfb1_v | 0.478 | 0.3616 | 0.4689 | 0.3762 |
-| sum2p_v | 0.6974 | 0.6957 | 0.6953 | 0.6945 |
-| sum2n_v | 0.6974 | 0.6957 | 0.6953 | 0.6945 |
+| sum1p_v | 0.6999 | 0.6979 | 0.6999 | 0.6983 |
+| sum1n_v | 0.6999 | 0.6979 | 0.6999 | 0.6983 |
+| cmfb1_v | 0.4781 | 0.3616 | 0.4689 | 0.3763 |
+| sum2p_v | 0.6976 | 0.6959 | 0.6956 | 0.6947 |
+| sum2n_v | 0.6976 | 0.6959 | 0.6956 | 0.6947 |
 | cmfb2_v | 0.4679 | 0.3549 | 0.4579 | 0.3706 |
-| x1p_v | 0.604 | 0.6042 | 0.6051 | 0.6083 |
-| x1n_v | 0.6039 | 0.6031 | 0.6039 | 0.6071 |
-| x2p_v | 0.5925 | 0.596 | 0.5912 | 0.5977 |
-| x2n_v | 0.5922 | 0.5966 | 0.5904 | 0.5976 |
-| tail1_v | 0.3784 | 0.5105 | 0.4097 | 0.4781 |
-| tail2_v | 0.3467 | 0.4697 | 0.3722 | 0.4408 |
-| ota2_peak_gain_dm | 256.7 | 192.7 | 238.8 | 272.2 |
-| ota2_fc_dm | 5.865e+06 | 5.526e+06 | 6.09e+06 | 5.581e+06 |
-| pm_dm_deg | 79.8 | 75.77 | 76.01 | 78.32 |
-| ota2_peak_gain_cm | 11.66 | 9.265 | 9.991 | 11.52 |
-| ota2_fc_cm | 4.599e+06 | 3.614e+06 | 4.101e+06 | 4.2e+06 |
-| pm_cm_deg | 125.6 | 118.4 | 121 | 124.2 |
+| x1p_v | 0.6019 | 0.6029 | 0.6031 | 0.6033 |
+| x1n_v | 0.6015 | 0.6025 | 0.6026 | 0.6029 |
+| x2p_v | 0.5914 | 0.596 | 0.5913 | 0.5965 |
+| x2n_v | 0.5915 | 0.597 | 0.5915 | 0.5971 |
+| tail1_v | 0.3784 | 0.5106 | 0.4098 | 0.4782 |
+| tail2_v | 0.3468 | 0.4698 | 0.3724 | 0.441 |
+| ota2_peak_gain_dm | 317.8 | 238.2 | 296.3 | 338 |
+| ota2_fc_dm | 6.935e+06 | 6.532e+06 | 7.189e+06 | 6.602e+06 |
+| pm_dm_deg | 76.66 | 72.1 | 72.33 | 75.04 |
+| ota2_peak_gain_cm | 11.61 | 9.225 | 9.948 | 11.47 |
+| ota2_fc_cm | 4.477e+06 | 3.538e+06 | 4.006e+06 | 4.103e+06 |
+| pm_cm_deg | 124.7 | 117.7 | 120.2 | 123.4 |
 
 | Row | Crossing | Status | Figure |
 |---|---|---|---|
-| ota2_pm_dm | slow_cold | met on the schematic | 79.8034 deg (at least 55) at slow_cold |
-| ota2_pm_cm | slow_cold | met on the schematic | 125.612 deg (at least 55) at slow_cold |
-| ota2_pm_dm | fast_hot_low | met on the schematic | 75.7729 deg (at least 55) at fast_hot_low |
-| ota2_pm_cm | fast_hot_low | met on the schematic | 118.358 deg (at least 55) at fast_hot_low |
-| ota2_pm_dm | slow_fast_rc | met on the schematic | 76.0075 deg (at least 55) at slow_fast_rc |
-| ota2_pm_cm | slow_fast_rc | met on the schematic | 120.982 deg (at least 55) at slow_fast_rc |
-| ota2_pm_dm | fast_slow_rc | met on the schematic | 78.3187 deg (at least 55) at fast_slow_rc |
-| ota2_pm_cm | fast_slow_rc | met on the schematic | 124.196 deg (at least 55) at fast_slow_rc |
+| ota2_pm_dm | slow_cold | met on the schematic | 76.6614 deg (at least 55) at slow_cold |
+| ota2_pm_cm | slow_cold | met on the schematic | 124.704 deg (at least 55) at slow_cold |
+| ota2_pm_dm | fast_hot_low | met on the schematic | 72.0983 deg (at least 55) at fast_hot_low |
+| ota2_pm_cm | fast_hot_low | met on the schematic | 117.656 deg (at least 55) at fast_hot_low |
+| ota2_pm_dm | slow_fast_rc | met on the schematic | 72.3285 deg (at least 55) at slow_fast_rc |
+| ota2_pm_cm | slow_fast_rc | met on the schematic | 120.211 deg (at least 55) at slow_fast_rc |
+| ota2_pm_dm | fast_slow_rc | met on the schematic | 75.0355 deg (at least 55) at fast_slow_rc |
+| ota2_pm_cm | fast_slow_rc | met on the schematic | 123.359 deg (at least 55) at fast_slow_rc |
 
 ### int1_settle
 
 | Figure | slow_cold | fast_hot_low | slow_fast_rc | fast_slow_rc |
 |---|---|---|---|---|
-| step_v | 0.1678 | 0.1584 | 0.1585 | 0.1576 |
-| x1_final_v | -0.2788 | 0.3222 | 0.3217 | 0.3221 |
-| settle_ns | 161.1 | 97.25 | 105.5 | 73.98 |
-| x1_cm_error_mv | 1.031 | 3.151 | 3.058 | 2.729 |
-| x1_cm_error_abs_mv | 1.031 | 3.151 | 3.058 | 2.729 |
+| step_v | 0.1593 | 0.1584 | 0.1585 | 0.1577 |
+| x1_final_v | 0.322 | 0.3219 | 0.322 | 0.3221 |
+| settle_ns | 166.6 | 100.3 | 107.3 | 79.6 |
+| x1_cm_error_mv | 1.914 | 3.133 | 3.035 | 2.741 |
+| x1_cm_error_abs_mv | 1.914 | 3.133 | 3.035 | 2.741 |
 
 | Row | Crossing | Status | Figure |
 |---|---|---|---|
-| int1_settling | slow_cold | met on the schematic | 161.107 ns (at most 300) at slow_cold |
-| int1_settling | fast_hot_low | met on the schematic | 97.245 ns (at most 300) at fast_hot_low |
-| int1_settling | slow_fast_rc | met on the schematic | 105.474 ns (at most 300) at slow_fast_rc |
-| int1_settling | fast_slow_rc | met on the schematic | 73.979 ns (at most 300) at fast_slow_rc |
+| int1_settling | slow_cold | met on the schematic | 166.639 ns (at most 300) at slow_cold |
+| int1_cm_mismatch | slow_cold | met on the schematic | 4.47934 mV (at most 51.8) at slow_cold sample 3; 3 values from 0.03165 to 4.4793 |
+| int1_settling | fast_hot_low | met on the schematic | 100.311 ns (at most 300) at fast_hot_low |
+| int1_cm_mismatch | fast_hot_low | met on the schematic | 5.27763 mV (at most 51.8) at fast_hot_low sample 3; 3 values from 1.3869 to 5.2776 |
+| int1_settling | slow_fast_rc | met on the schematic | 107.286 ns (at most 300) at slow_fast_rc |
+| int1_cm_mismatch | slow_fast_rc | met on the schematic | 5.37074 mV (at most 51.8) at slow_fast_rc sample 3; 3 values from 1.2727 to 5.3707 |
+| int1_settling | fast_slow_rc | met on the schematic | 79.599 ns (at most 300) at fast_slow_rc |
+| int1_cm_mismatch | fast_slow_rc | met on the schematic | 5.00358 mV (at most 51.8) at fast_slow_rc sample 3; 3 values from 1.1039 to 5.0036 |
 
 ### switches
 
@@ -141,7 +146,7 @@ The two passive crossings are taken at 1.2 V and 27 C. No worse supply or temper
 |---|---|---|---|---|
 | overlap_errors | 0 | 0 | 0 | 0 |
 | function_errors | 0 | 0 | 0 | 0 |
-| overlap_peak_v | 6.454e-05 | 9.717e-05 | 9.094e-05 | 6.631e-05 |
+| overlap_peak_v | 0.0001062 | 0.0001467 | 0.0001417 | 0.000107 |
 
 | Row | Crossing | Status | Figure |
 |---|---|---|---|
@@ -181,16 +186,25 @@ The two passive crossings are taken at 1.2 V and 27 C. No worse supply or temper
 
 | Figure | slow_cold | fast_hot_low | slow_fast_rc | fast_slow_rc |
 |---|---|---|---|---|
-| threshold_error_mv | none | 6.5 | 9.5 | 6.5 |
-| thermometer_errors | none | 0 | 0 | 0 |
-| resolve_ns | none | 1.04 | 1.53 | 0.67 |
-| overdrive_mv | none | 1.5 | 1.5 | 1.5 |
+| thermometer_errors | 0 | 0 | 0 | 0 |
+| threshold_error_mv | 0.5001 | 2 | 0.5001 | 0.5001 |
+| overdrive_mv | 0.5 | 1 | 0.5 | 0.5 |
+| threshold_cm_error_mv | 9.5 | 2 | 13 | 4 |
+| resolve_ns | 3.61 | 1.95 | 1.85 | 3.61 |
 
 | Row | Crossing | Status | Figure |
 |---|---|---|---|
-| quantizer_threshold | fast_hot_low | met on the schematic | 6.50003 mV (at most 20) at fast_hot_low |
+| quantizer_threshold | slow_cold | met on the schematic | 0.500129 mV (at most 20) at slow_cold |
+| quantizer_threshold_cm | slow_cold | met on the schematic | 9.5001 mV (at most 20) at slow_cold |
+| quantizer_thermometer | slow_cold | met on the schematic | 0 count (at most 0) at slow_cold |
+| quantizer_threshold | fast_hot_low | met on the schematic | 2.00024 mV (at most 20) at fast_hot_low |
+| quantizer_threshold_cm | fast_hot_low | met on the schematic | 2.00025 mV (at most 20) at fast_hot_low |
 | quantizer_thermometer | fast_hot_low | met on the schematic | 0 count (at most 0) at fast_hot_low |
-| quantizer_threshold | slow_fast_rc | met on the schematic | 9.50001 mV (at most 20) at slow_fast_rc |
+| quantizer_threshold | slow_fast_rc | met on the schematic | 0.500147 mV (at most 20) at slow_fast_rc |
+| quantizer_threshold_cm | slow_fast_rc | met on the schematic | 13.0001 mV (at most 20) at slow_fast_rc |
 | quantizer_thermometer | slow_fast_rc | met on the schematic | 0 count (at most 0) at slow_fast_rc |
-| quantizer_threshold | fast_slow_rc | met on the schematic | 6.50002 mV (at most 20) at fast_slow_rc |
+| quantizer_threshold | fast_slow_rc | met on the schematic | 0.500071 mV (at most 20) at fast_slow_rc |
+| quantizer_threshold_cm | fast_slow_rc | met on the schematic | 3.99998 mV (at most 20) at fast_slow_rc |
 | quantizer_thermometer | fast_slow_rc | met on the schematic | 0 count (at most 0) at fast_slow_rc |
+
+Problems reported by the script: none.
