@@ -199,5 +199,6 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        (``benches/p2_preset.inc``) and held operating point
        (``benches/p2_held_op.inc``).
      - The refactored decks matched the old ones within 0.2 ns and 0.04 deg on
-       the same circuits at tt and slow_hot; the tables in the notes name their
-       ``signoff sim`` runs.
+       the same circuits at tt and slow_hot. The per-corner tables of the OTA,
+       noise, clock and quantizer notes are written by ``tools/notes_tables.py``
+       from the sign-off run and name it (``make notes_tables``, with tests).
