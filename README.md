@@ -20,30 +20,36 @@ and the loop is stable to 0.75 of full scale.
 
 Every figure below is from the schematic, simulated in ngspice with the kit's models at tt
 (1.2 V, 27 C) by the sign-off run `signoff run signoff/ricta.toml` in a clean-clone `.ci/run`
-at commit 72cf4c4, the same command that CI runs. The run name in the last column is the bench. Rows marked
+at commit 40b5a76, the same command that CI runs. The last column names the bench. Rows marked
 pending are listed in `signoff/pending`.
 
 | Row | Limit | tt | Bench |
 |---|---|---|---|
 | ota1_gain, first OTA DC gain | at least 60 dB | 68.0 dB | ota1_ac |
-| int1_settling, largest charge step to 0.05 % | at most 300 ns | 85 ns | int1_settle |
+| int1_settling, largest charge step to 0.05 % | at most 300 ns | 86 ns | int1_settle |
 | ota1_pm_dm, ota1_pm_cm | at least 55 deg | 74.6 / 120.8 deg | ota1_loop |
-| ota2_pm_dm, ota2_pm_cm | at least 55 deg | 77.1 / 122.9 deg | ota2_loop |
+| ota2_pm_dm, ota2_pm_cm | at least 55 deg | 73.6 / 122.1 deg | ota2_loop |
 | input_noise, in-band, estimate from .noise plus computed kT/C | at most 30 uV | 23.1 uV | noise |
 | dc_mean_typical, 200-cycle mean at 0.5 FS | within 1 % of FS | 0.14 % | sdm |
-| int1_swing, int2_swing, differential peak | at most 0.6 V | 0.409 / 0.482 V | sdm |
-| startup, output common mode over cycles 40 to 50 | at most 30 mV | 9.9 mV | sdm |
-| supply_current, VDDA, IBIAS and VREFP | at most 460 uA | 212 uA | sdm |
+| int1_swing, int2_swing, differential peak at 0.5 FS | at most 0.6 V | 0.415 / 0.381 V | sdm |
+| startup, output common mode over cycles 40 to 50 | at most 30 mV | 9.8 mV | sdm |
+| supply_current, VDDA, IBIAS and VREFP | at most 460 uA | 210 uA | sdm |
 | test_mode_mean, TEST high with 0.5 FS at the pins (own row) | within 5 % of FS | 1.43 % | sdm |
-| quantizer_threshold_cm, worst trip error over +-30 mV of x2 common mode (own row) | at most 20 mV | 13.0 mV | quantizer_check |
+| dc_mean_075, 100-cycle mean at 0.75 FS DC (own row) | within 1 % of FS | 0.43 % | sdm075 |
+| int1_swing_075, int2_swing_075, differential peak at 0.75 FS DC (own rows) | at most 0.6 V | 0.555 / 0.486 V | sdm075 |
+| quantizer_threshold_cm, worst trip error over +-30 mV of x2 common mode (own row) | at most 20 mV | 6.5 mV | quantizer_check |
+| ota1_offset_mismatch, ota1 offset at the modulator input, 3 samples (own row) | at most 1.73 mV | 0.59 mV | ota1_ac |
+| int1_cm_mismatch, x1 common mode against VCM, 3 samples (own row) | at most 51.8 mV | 5.1 mV | int1_settle |
 | switch_* worst mid-rail gate (own rows) | at most 5 kOhm | 2.03 kOhm | switches |
 | sndr, model_agreement | 72 dB, 1 % | pending: the model is not built | model, sdm |
 
 The figures at the other three corners are in `build/signoff/ricta/spec/table.md` after a run.
-In the same run every sdm row is met at all four corners (schematic): the worst mean error is
-0.14 % of FS, the int2 peak 0.512 V at fast_cold, the start-up common mode 22.2 mV at
-fast_cold, and the worst trip error over the x2 common-mode range 17.5 mV at slow_cold. At
-slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in 166 ns.
+In the same run every sdm and sdm075 row is met at all four corners (schematic): the worst mean
+error is 0.14 % of FS at 0.5 FS and 0.43 % at 0.75 FS, the int1 peak 0.559 V at 0.75 FS at
+slow_hot, the int2 peak 0.504 V at 0.75 FS at fast_cold, the start-up common mode 22.6 mV at
+fast_cold, and the worst trip error over the x2 common-mode range 9.5 mV at slow_cold and
+fast_cold. At slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in 167 ns. The two
+mismatch rows ran three fixed-seed samples at tt.
 
 The whole-modulator run used to stop with 'timestep too small' where one Newton solve at a
 regenerative node (the comparator latches, the clock generator's P2 path) failed or was
@@ -63,14 +69,17 @@ passes DRC, LVS and extraction. The loop benches in `signoff/ricta.toml` still s
 schematics. On the extracted ota1 and int1_sc every loop, settling and noise figure meets its
 limit at all four corners: ota1's differential margin is 62.8 to 70.7 degrees against 70.8 to
 92.1 on the schematic, and int1 settles in 99.5 to 132 ns against 62 to 167 ns. Those benches
-take about 1.5 times as long as on the schematic, and the sdm has not run on the extracted
-cells yet (doc/notes/int1-extracted-in-loop.md, `signoff sim` runs at commit 01a9c9d,
-extracted and schematic).
+take about 1.5 times as long as on the schematic (doc/notes/int1-extracted-in-loop.md,
+`signoff sim` runs at commit 01a9c9d, extracted and schematic). The sdm075 bench ran through
+on the extracted cells at tt (int1 peak 0.568 V, int2 peak 0.456 V, mean error 0.14 % of FS,
+38 minutes with ten runs on 8 cores); the sdm bench and the other corners have not run on them.
 
-The clean-clone `.ci/run` at commit 72cf4c4 took 74 minutes of wall time and 358 core-minutes
+The clean-clone `.ci/run` at commit 40b5a76 took 52 minutes of wall time and 344 core-minutes
 on 8 cores (`/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running),
-against the 40 minutes and about 150 core-minutes we aim at. The sdm runs took 51 to 59
-minutes a corner, four side by side, and quantizer_check about 12 minutes a corner.
+against the 40 minutes and about 150 core-minutes we aim at. The sdm runs took 45 to 51
+minutes a corner and the sdm075 runs 21 to 24 minutes, eight side by side. The servo holds of
+the loop benches cut their operating points from 73 ops to 2, so the rest of the benches took
+only a few minutes.
 
 ![sdm at tt](doc/plots/sdm_tt.png)
 
