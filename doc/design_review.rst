@@ -121,8 +121,9 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        cycle and about 50 minutes a corner, and CI took 66 minutes.
      - high
      - *Open.* The ``sdm`` bench sets its own tolerances (reltol = 1e-3 with
-       trtol = 1, the fix of DR16) and takes 639 to 700 points a cycle, 46 to
-       56 minutes a corner with four to eight side by side. trtol = 3 would save a
+       trtol = 1, the fix of DR16) and takes 638 to 699 points a cycle, 45 to
+       51 minutes a corner in the clean-clone CI run at commit 40b5a76, where
+       the whole CI took 52 minutes and 344 core-minutes. trtol = 3 would save a
        quarter of the iterations in a probe; 25 minutes needs the point count
        of the setting that stops.
      - ``doc/notes/sdm-timestep-stop.md`` (probe and whole-run counts);

@@ -104,3 +104,5 @@ Where the points fall in a cycle (the whole tt deck at 0.5 FS run directly in ng
 | 50 ns to the next edge | 112 |
 
 The 688 MOSFETs split into 203 in the comparators, 196 in the two dacdrv, 202 in the two switched-capacitor networks, 62 in clkgen and 25 in the OTAs and bias. Every one is evaluated at every iteration, quiet or not, so the logic costs as much as the loop.
+
+In the clean-clone CI run at commit 40b5a76 (schematic, int2 scaled to 7/9, eight sdm and sdm075 runs side by side on 8 cores) the sdm runs took 47.4, 45.4, 47.7 and 50.6 minutes (tt, slow_hot, slow_cold, fast_cold) with 672, 638, 668 and 699 points a cycle, and the 133-cycle sdm075 runs took 21.4 to 23.6 minutes with 829 to 917 points a cycle. The point count a cycle did not change with the scaling.
