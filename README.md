@@ -48,8 +48,10 @@ In the same run every sdm and sdm075 row is met at all four corners (schematic):
 error is 0.14 % of FS at 0.5 FS and 0.43 % at 0.75 FS, the int1 peak 0.559 V at 0.75 FS at
 slow_hot, the int2 peak 0.504 V at 0.75 FS at fast_cold, the start-up common mode 22.6 mV at
 fast_cold, and the worst trip error over the x2 common-mode range 9.5 mV at slow_cold and
-fast_cold. At slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in 167 ns. The two
-mismatch rows ran three fixed-seed samples at tt.
+fast_cold. At slow_cold the mid-rail gates reach 3.92 kOhm and int1 settles in 167 ns. In the
+clean-clone CI run at commit 30c7453 (55.8 minutes, 381 core-minutes, exit 0) the two mismatch
+rows ran three fixed-seed samples at every corner: the worst ota1 offset at the input is
+0.61 mV at slow_hot and the worst x1 common-mode error 6.0 mV at fast_cold.
 
 The whole-modulator run used to stop with 'timestep too small' where one Newton solve at a
 regenerative node (the comparator latches, the clock generator's P2 path) failed or was
