@@ -30,15 +30,21 @@ def raw_values(path):
     return {name: float(number.split(",")[0]) for name, number in zip(names, numbers)}
 
 
-# the rppd from x1 to zp, whatever the extraction named it
-cells, noise_raw, out_raw, instance = sys.argv[1:5]
-device = nulling_resistor(cells)
-density = -1.0
-if device is not None:
-    density = raw_values(noise_raw).get(f"onoise_n.{instance}.{device}.nr1", -1.0)
-print(f"nulling resistor {instance}.{device}")
+def main(argv):
+    # the rppd from x1 to zp, whatever the extraction named it
+    cells, noise_raw, out_raw, instance = argv
+    device = nulling_resistor(cells)
+    density = -1.0
+    if device is not None:
+        density = raw_values(noise_raw).get(f"onoise_n.{instance}.{device}.nr1", -1.0)
+    print(f"nulling resistor {instance}.{device}")
 
-with open(out_raw, "w") as out:
-    out.write("Title: nulling resistor\nDate: -\nPlotname: nulling resistor\nFlags: real\n")
-    out.write("No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\trz_density\tvoltage\n")
-    out.write(f"Values:\n 0\t{density:.9e}\n")
+    # a density of -1 fails the bench's check
+    with open(out_raw, "w") as out:
+        out.write("Title: nulling resistor\nDate: -\nPlotname: nulling resistor\nFlags: real\n")
+        out.write("No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\trz_density\tvoltage\n")
+        out.write(f"Values:\n 0\t{density:.9e}\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:5])
