@@ -1,6 +1,6 @@
 # First integrator extracted in the loop benches
 
-We give ota1 and int1_sc their layouts in a copy of `signoff/ricta.toml` (`layout = "build/layout/{cell}.gds"` and `parasitics = "c"` on both cells, and `schematic = "build/layout/int1_sc.sp"` on int1_sc, the copy without the wire estimate). Every bench that instantiates either cell then simulates the extracted netlist, which carries the drawn wiring in place of the `cparasitic` estimate. The copy lives in `build/` and is not committed, and the committed `signoff/ricta.toml` still simulates the schematics of both cells.
+`signoff/ricta.toml` gives ota1 and int1_sc their layouts (`layout = "build/layout/{cell}.gds"` and `parasitics = "c"` on both cells, and `schematic = "build/layout/int1_sc.sp"` on int1_sc, the copy without the wire estimate). Every bench that instantiates either cell, `sdm` and `sdm075` included, then simulates the extracted netlist, which carries the drawn wiring in place of the `cparasitic` estimate. The benches take the extraction with its fingers merged (`extracted = "build/merged/{cell}.spice"`, below). The figures in the tables that follow come from a configuration copy in `build/` that had only the layout keys, so they are on Magic's netlist with every finger apart.
 
 The models configuration has no drawn group, so it runs neither DRC nor LVS. The netgen match is part of the extraction and takes about 2 s for both cells. DRC and the LVS verdict stay with `signoff/int1.toml`.
 
@@ -90,10 +90,22 @@ The 16 runs above took 560 s on the schematic and 851 s on the extracted cells. 
 
 Op time is the total analysis time of `rusage all` less the transient and AC time. The fixed-hold rows at tt come from `signoff sim` with the benches of commit 77aa570 and `rusage all` added to `ota1_loop.sp`, and the servo rows from the decks of the runs above, run directly with ngspice. With the committed fixed holds the extracted ota1_loop also fails its check at tt (x1 164 mV off the transient after 13 transient-op fallbacks). The extracted cells now cost 20 to 30 % more transient time in ota1_loop and nearly twice the transient time in noise and int1_settle, and the ops cost the same on both netlists.
 
-## Switching the configuration
-
-The four P2 benches now give every figure on the extracted cells within their limits, at a cost of about 290 s over the 16 runs, and `ota1_ac` and `switches` ran on them before (`layout-extracted-benches.md`). The committed configuration would also send `sdm` and `sdm075` through the extracted cells. Neither has run on them, and the sdm already takes 46 to 59 minutes a corner on the schematics, so we keep the schematics in `signoff/ricta.toml` until the sdm has run on the extracted cells at every corner.
-
 ## Whole modulator on the extracted cells
 
 `signoff sim build/ricta_extracted.toml sdm075 --corner tt` (the configuration copy with the layout keys, on the circuits and benches of commit 86bebcb, ten runs on 8 cores) ran through at 0.75 FS DC: mean error 0.1429 % of FS, int1 peak 0.568 V against 0.555 V on the schematic, int2 peak 0.456 V against 0.486 V, start-up 10.6 mV, supply 209.4 uA. It took 38 minutes and 117,154 time points, against 29 minutes and 117,999 points on the schematic with eight runs on 8 cores. The sdm bench and the other corners have not run on the extracted cells.
+
+## Merged fingers
+
+Magic extracts every finger of a multi-finger device as its own instance, so the drawn ota1 holds 128 PSP instances (22 of them dummies with all four terminals on one rail) against 11 on its schematic, and int1_sc holds 134 against 122. `tools/merge_fingers.py` reads Magic's netlist (`signoff extract signoff/int1.toml`) and writes one instance a device. Fingers merge when they share model, length, gate, bulk and the pair of drain and source nets. The merged instance takes the summed width, the number of fingers as `ng` and the summed junction areas and perimeters, each finger's turned to the merged device's drain and source. Inert dummies (a MOS with all terminals on one net, a MIM with both plates on one net) are dropped. Every wiring capacitor is kept, so the merged netlist holds all of Magic's capacitance (944.6 fF in ota1, 3983.0 fF in int1_sc). `make layout` writes it to `build/merged/`, and signoff checks that it matches the schematic before the benches use it.
+
+The merge leaves ota1 with 11 instances and int1_sc with 122, exactly the device count of the schematics. We ran the first 30 cycles of the sdm deck at tt (tran to 33.44 us, `rusage all`) on the three netlists side by side, from the decks that `signoff sim signoff/ricta.toml sdm --corner tt` writes, with and without `--schematic` and with a copy of the configuration without the `extracted` keys:
+
+| Netlist of ota1 and int1_sc | Accepted / rejected points | Iterations | Analysis time (s) | Device load time (s) |
+|---|---|---|---|---|
+| Schematic | 25,266 / 8,229 | 111,187 | 620 | 539 |
+| Magic's extraction, every finger apart | 25,769 / 8,453 | 111,859 | 763 | 641 |
+| Extraction with merged fingers | 25,770 / 8,246 | 111,218 | 650 | 544 |
+
+The run on Magic's netlist costs 23 % more than the schematic, and the merged netlist 4.7 %, with the same points and iterations. The load time follows the PSP instance count, and the 1,306 wiring capacitors add little.
+
+`signoff sim signoff/ricta.toml ota1_loop int1_settle noise ota2_loop switches --corner tt` on the merged netlist gave ota1_pm_dm 66.91 deg, ota1_pm_cm 118.25 deg, int1_settling 104.9 ns, input noise 22.79 uV and ota2_pm_dm 72.31 deg, against 66.34, 119.82 deg, 106.3 ns, 22.78 uV and 72.31 deg on Magic's netlist in the table above.
