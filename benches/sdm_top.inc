@@ -7,8 +7,11 @@
 
 .param tclk = 781.25n
 .param tramp = 10u
-* first CLK rise lands exactly at the end of the ramp
-.param tdclk = {tramp - 12*tclk}
+* CLK is held low through the ramp and first rises exactly at its end. Clocked in the ramp,
+* the comparators regenerated at 0.6 to 0.7 V of supply, below the supply range, and their
+* Newton iterates left the rails there (doc/notes/sdm-timestep-stop.md). A chip's power-on
+* reset holds the clock the same way.
+.param tdclk = {tramp}
 
 * SUPPLIES AND REFERENCES
 * everything ramps with the supply over 10 us

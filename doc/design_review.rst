@@ -55,10 +55,11 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
      - With the nulling resistor shorted the phase margin stays near 62 degrees,
        so that planted fault would not fail its row.
      - medium
-     - The planted fault enters the OTA1 Miller capacitor at a quarter of its
-       value.
+     - The planted fault enters and draws the OTA1 Miller capacitor at a
+       quarter of its value, and the cells are extracted again.
      - The ``[[fault]]`` entry ``tests/faults/ota1_miller_quarter.patch``,
-       failing ``ota1_pm_dm``.
+       failing ``ota1_pm_dm`` (24.5 degrees at tt on the extracted ota1,
+       ``signoff sim`` in a patched copy).
    * - DR6
      - At 1.08 V, -20 C and ss a mid-rail switch near 0.6 V has almost no
        overdrive on either device.

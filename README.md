@@ -159,7 +159,7 @@ bitstream mean of cycles 10 to 29 to be within 5 % of FS of zero.
 | the loop script: coefficients, peaks, SQNR and the DAC mismatch sweep | `make loop` |
 | the modulator at DC inputs to 0.75 FS of both signs and at sines, every corner, outside CI (results in `doc/sdm-inputs/`) | `make sdm_inputs` |
 | one bench at every corner | `make corners BENCH=ota1_loop` |
-| the GDS of ota1 and int1_sc | `make layout` |
+| the GDS of ota1 and int1_sc, their extraction and its merged-finger copy that the benches simulate | `make layout` |
 | each block's shortest bench at the corner crossings, outside CI | `make crossings` |
 | the Newton-iterate probe for ngspice's OSDI devices, used in the sdm stop note | `make probe` |
 | the per-corner tables of the notes from the last sign-off run | `make notes_tables RUN="..."` |
@@ -178,6 +178,6 @@ everything that failed stands in `signoff/pending`.
 | `model/` | the loop script (difference equations, quantizer, SNDR) |
 | `signoff/` | `ricta.toml`, the locked `ricta.limits.toml`, `int1.toml` for the drawn integrator, and `pending` |
 | `layout/` | the klayout.db script that draws ota1 and int1_sc |
-| `tools/` | `notes_tables.py`, which writes the per-corner tables of the notes from a sign-off run, and a preload probe that logs ngspice's OSDI instances whose Newton iterates leave the supply range (diagnosis only, not used by CI) |
+| `tools/` | `merge_fingers.py`, which merges the fingers of the extracted ota1 and int1_sc back into one instance a device for the loop benches, `notes_tables.py`, which writes the per-corner tables of the notes from a sign-off run, and a preload probe that logs ngspice's OSDI instances whose Newton iterates leave the supply range (diagnosis only, not used by CI) |
 | `tests/` | pytest tests, planted faults in `tests/faults/` (the Miller capacitor and a unit wired to its neighbour's switch) |
 | `doc/` | the design review table and notes on design failures |

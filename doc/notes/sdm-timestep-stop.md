@@ -75,6 +75,12 @@ With the larger P2D driver and the degenerated comparator, the same bench again 
 
 The input is now a parameter of the bench (level, and sine_hz for a sine of that peak), and `make sdm_inputs` runs DC inputs of both signs to 0.75 FS and sines at each corner and writes what signoff prints to doc/sdm-inputs/.
 
+## Clock held through the supply ramp
+
+With ota1 and int1_sc taken from their extraction, `make sdm_inputs` at commit a7580da (16 runs, DC and sines of -0.75 and +0.75 FS at the four corners, side by side on 8 cores) stopped once: slow_cold at +0.75 FS DC with TEST high stopped at 6.183 us, in the supply ramp, 89 ns after a CLK rise, with VDDA at 0.67 V. The stop repeated exactly in two more runs of the same deck in ngspice. The same deck with the schematic ota1 and int1_sc, or with Magic's netlist before the fingers are merged, ran through 6.3 us, so the netlist only moved the trajectory. With the probe the iterates of comparator 4 (latch, its reset devices and the output buffers) reached -5 V at 6.184 us; that run went through, so the probe does not always follow the same trajectory. It is the family of the 5.356 us stop in the first table: comparators that regenerate slowly because the supply is far below its range.
+
+The bench clocked the modulator for the last 12 cycles of the ramp. The specification's range starts at 1.08 V, and a chip holds its clock in power-on reset until the supply is up, so the bench now holds CLK low through the ramp and gives its first rise at 10 us, as before. Cycle numbers and windows are unchanged. The failing deck with only that change ran to 40 us (the ramp and 38 cycles, 27,301 points and 117,757 iterations, 833 s with 15 other runs on 8 cores).
+
 ## Where the run time goes
 
 ngspice's rusage for the traced tt run at reltol = 1e-3 (12 us): 112 s of analysis, of which 98.5 s loading the 688 PSP and 36 poly-resistor instances, 8.8 s factoring and 2.4 s solving. About 88 % of the time is device evaluation, so the run time follows the number of Newton iterations, about 4.6 a time point. About 90 % of the points fall within 20 ns of a CLK edge.
