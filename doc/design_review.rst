@@ -178,7 +178,10 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        restarts a failed OSDI solve from its last iterate, so no smaller step
        recovers. The bench now places breakpoints just before every CLK edge,
        so the step is short when the edge arrives, and sets trtol = 1, so the
-       latch decisions are taken in steps that converge the first time.
+       latch decisions are taken in steps that converge the first time. On the
+       extracted int1 a run stopped in the supply ramp, where the comparators
+       regenerated at 0.67 V of supply, so the bench holds CLK low until the
+       ramp ends, as a power-on reset would.
      - Every ``sdm`` row at every corner; ``make sdm_inputs`` (DC inputs to
        0.75 FS of both signs and sines, results in ``doc/sdm-inputs/``);
        ``doc/notes/sdm-timestep-stop.md``.

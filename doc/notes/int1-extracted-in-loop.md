@@ -109,3 +109,28 @@ The merge leaves ota1 with 11 instances and int1_sc with 122, exactly the device
 The run on Magic's netlist costs 23 % more than the schematic, and the merged netlist 4.7 %, with the same points and iterations. The load time follows the PSP instance count, and the 1,306 wiring capacitors add little.
 
 `signoff sim signoff/ricta.toml ota1_loop int1_settle noise ota2_loop switches --corner tt` on the merged netlist gave ota1_pm_dm 66.91 deg, ota1_pm_cm 118.25 deg, int1_settling 104.9 ns, input noise 22.79 uV and ota2_pm_dm 72.31 deg, against 66.34, 119.82 deg, 106.3 ns, 22.78 uV and 72.31 deg on Magic's netlist in the table above.
+
+## Sign-off run on the merged netlist
+
+The clean-clone `.ci/run` at commit 2a4affe ran every bench of `signoff/ricta.toml` on the merged extraction of ota1 and int1_sc at the four corners, with CLK held low through the supply ramp of the sdm benches. Every row met its limit except one mismatch sample of int1_cm_mismatch:
+
+| Row | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| ota1_gain (dB) | 67.99 | 63.92 | 67.18 | 71.72 |
+| ota1_pm_dm / ota1_pm_cm (deg) | 66.91 / 118.25 | 69.51 / 117.95 | 71.38 / 121.47 | 63.38 / 117.48 |
+| ota2_pm_dm / ota2_pm_cm (deg) | 72.31 / 120.91 | 74.58 / 119.68 | 75.40 / 123.53 | 69.84 / 121.48 |
+| int1_settling (ns) | 104.9 | 130.0 | 77.0 | 84.8 |
+| input_noise (uV) | 22.79 | 24.77 | 20.51 | 21.20 |
+| sdm mean error (% of FS) | 0 | 0 | 0.1429 | 0 |
+| sdm int1 / int2 peak (V) | 0.4288 / 0.3361 | 0.4354 / 0.3283 | 0.5311 / 0.3769 | 0.4119 / 0.3602 |
+| sdm start-up (mV) | 11.26 | 10.65 | 8.60 | 25.48 |
+| sdm test-mode mean (% of FS) | 0 | 1.4286 | 1.4286 | 0 |
+| sdm supply (uA) | 210.16 | 206.65 | 197.92 | 214.77 |
+| sdm075 mean error (% of FS) | 0.1429 | 0.1429 | 0.4286 | 0.1429 |
+| sdm075 int1 / int2 peak (V) | 0.5633 / 0.4519 | 0.5744 / 0.4500 | 0.5667 / 0.4337 | 0.5542 / 0.4641 |
+| sdm run time (min) / points a cycle | 69 / 687 | 70 / 664 | 73 / 692 | 75 / 716 |
+| sdm075 run time (min) / points a cycle | 34 / 694 | 32 / 667 | 34 / 702 | 36 / 723 |
+
+The ota1 offset at the input under mismatch was 0.09 to 0.71 mV over the twelve samples. int1_cm_mismatch gave 0.4 to 4.6 mV in eleven samples and 88.5 mV in sample 1 at slow_cold, where int1_settle also read 604 ns. Rerun directly, that deck's x1 common mode goes from -134 mV at 30 ns to +219 mV at 810 ns and stays near 88 mV through the last 600 ns of the long P2, after ops that needed gmin stepping. int1's CMFB capacitors float at DC, so the op leaves them an arbitrary charge, and 1.5 refresh cycles before the measured P2 do not remove it. The row stays in `signoff/pending` until the bench gives the SC CMFB enough cycles to converge.
+
+The sdm int1 peak at slow_cold rose to 0.531 V at 0.5 FS (0.394 V on the schematic at 40b5a76). That run is the first with CLK held through the ramp as well as the extracted cells, so the two causes are not separated.
