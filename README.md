@@ -51,8 +51,8 @@ worst mean error is 0.14 % of FS at 0.5 FS and 0.43 % at 0.75 FS, the int1 peak 
 0.75 FS at slow_hot, the int2 peak 0.464 V at 0.75 FS at fast_cold, and the start-up common
 mode 25.5 mV at fast_cold. ota1's differential margin is 63.4 to 71.4 degrees, int1 settles in
 77 to 130 ns and the input noise is 20.5 to 24.8 uV. The one row missed is the x1 common mode
-under mismatch in one sample at slow_cold (88.5 mV against 51.8 mV), where the bench measures
-the charge that the op leaves on int1's floating CMFB capacitors rather than the circuit
+under mismatch in one sample at slow_cold (88.5 mV against 51.8 mV), where the bench's preset op
+found a second solution with int1's summing nodes at 0.21 V instead of 0.7 V
 (`signoff/pending`). The worst trip error over the x2 common-mode range is 9.5 mV at slow_cold
 and the mid-rail gates reach 3.92 kOhm there.
 
