@@ -50,24 +50,20 @@ def test_devices_that_differ_stay_apart():
     assert len(mos_lines(text)) == 5
 
 
-def test_inert_dummies_drop_and_capacitors_sum():
+def test_inert_dummies_drop_and_other_lines_stay():
     text, counts = merge(netlist(
         "X0 VSS VSS VSS VSS sg13_lv_nmos w=2.4u l=1u as=0.1n ps=0.5m",
         "X1 VSS VSS cap_cmim l=18.26u w=18.26u",
         "X2 A B cap_cmim l=18.26u w=18.26u",
         "X3 A G VSS VSS sg13_lv_nmos w=2u l=1u",
         "Cw0 A VSS 1e-15",
-        "Cw1 VSS A 2e-15",
-        "Cw2 A B 0.5f",
+        "Cw1 A B 0.5f",
         "R1 A B 1k"))
     assert counts["inert_mos"] == 1 and counts["inert_mim"] == 1
     assert len(mos_lines(text)) == 1
-    assert "X2 A B cap_cmim" in text and "R1 A B 1k" in text
-    capacitors = [line.split() for line in text.splitlines() if line.startswith("Cw")]
-    assert len(capacitors) == 2
-    assert merge_fingers.value(capacitors[0][3]) == pytest.approx(3e-15)
-    assert merge_fingers.value(capacitors[1][3]) == pytest.approx(0.5e-15)
-    assert merge_fingers.total_capacitance(text) == pytest.approx(3.5e-15)
+    assert "X1 VSS VSS cap_cmim" not in text
+    for line in ("X2 A B cap_cmim l=18.26u w=18.26u", "Cw0 A VSS 1e-15", "Cw1 A B 0.5f", "R1 A B 1k"):
+        assert line in text.splitlines()
 
 
 def test_ports_and_ends_are_kept():
@@ -95,7 +91,6 @@ def test_main_writes_the_merged_netlist(tmp_path, capsys):
     netlist("X0 A G B VSS sg13_lv_nmos w=2u"),
     netlist("X0 A G B VSS sg13_lv_nmos w=2x l=1u"),
     netlist("X0 A G B VSS sg13_lv_nmos w=2u l=1u junk"),
-    netlist("X0 A G B VSS sg13_lv_nmos w=2u l=1u", "Cw0 A B"),
     netlist("X0 A G B VSS sg13_lv_nmos w=2u l=1u", "+ more"),
     netlist("X0 A G B VSS sg13_lv_nmos w=2u l=1u m=1", "X1 A G B VSS sg13_lv_nmos w=2u l=1u"),
     netlist("R1 A B 1k"),
