@@ -45,14 +45,18 @@ let error_v = abs(x1d - x1_final)
 meas tran t_settled when error_v=tolerance cross=last
 echo "step_v = $&step_v"
 echo "x1_final_v = $&x1_final"
-if abs(step_v) < 0.05
-  echo "error: the charge step is missing"
+if $preset_bad > 0
+  echo "error: settling not judged, the preset op was off its bounds"
 else
-  if t_settled > 1211.25e-9
-    let settle = (t_settled - 1211.25e-9)*1e9
-    echo "settle_ns = $&settle"
+  if abs(step_v) < 0.05
+    echo "error: the charge step is missing"
   else
-    echo "error: settling point not found inside P2"
+    if t_settled > 1211.25e-9
+      let settle = (t_settled - 1211.25e-9)*1e9
+      echo "settle_ns = $&settle"
+    else
+      echo "error: settling point not found inside P2"
+    end
   end
 end
 
@@ -61,13 +65,17 @@ end
 let x1_cm = (v(x1p) + v(x1n))/2 - v(vcm)
 let cm_end = 1e3
 meas tran cm_end find x1_cm at=3211.25n
-if abs(cm_end) < 1
-  let cm_mv = 1e3*cm_end
-  let cm_abs_mv = abs(cm_mv)
-  echo "x1_cm_error_mv = $&cm_mv"
-  echo "x1_cm_error_abs_mv = $&cm_abs_mv"
+if $preset_bad > 0
+  echo "error: x1 common mode not judged, the preset op was off its bounds"
 else
-  echo "error: x1 common mode not found at the end of P2"
+  if abs(cm_end) < 1
+    let cm_mv = 1e3*cm_end
+    let cm_abs_mv = abs(cm_mv)
+    echo "x1_cm_error_mv = $&cm_mv"
+    echo "x1_cm_error_abs_mv = $&cm_abs_mv"
+  else
+    echo "error: x1 common mode not found at the end of P2"
+  end
 end
 .endc
 .end

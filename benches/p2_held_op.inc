@@ -131,6 +131,10 @@ if diff > 0.02
   echo "error: x2n op differs from the transient by $&diff V"
   let op_failed = 1
 end
+if $preset_bad > 0
+  echo "error: the preset op was off its bounds, so the transient levels are too"
+  let op_failed = 1
+end
 set op_failed = $&op_failed
 echo "tail1_v = $&v(xo1.tail)"
 echo "tail2_v = $&v(xo2.tail)"

@@ -71,16 +71,19 @@ xcwx2n x2n 0 cparasitic c=40f
 * The summing nodes and the CMFB nets float in P2. Each is held through 10 MOhm. The
 * P summing node is held at a fixed level, the N summing node and the CMFB net through
 * the servos below. The holds are noiseless because they are no part of the circuit.
+* The N hold stays within 0.1 V of the P hold, some 20 input-offset sigmas: unbounded, a
+* slow_cold mismatch draw found an op with the servo at -17 kV, sum1n at -16 V through
+* forward-biased junctions and x1 at the top rail, where the CMFB hold is also satisfied.
 rhs1p sum1p hs1p 10meg noisy=0
 vhs1p hs1p 0 0.7
 rhs1n sum1n hs1n 10meg noisy=0
-ehs1n hs1n hs1p dm1 0 1
+bhs1n hs1n 0 v = v(hs1p) + 0.1*tanh(v(dm1)/0.1)
 rhc1 cmfb1 hc1 10meg noisy=0
 ehc1 hc1 0 cm1 0 1
 rhs2p sum2p hs2p 10meg noisy=0
 vhs2p hs2p 0 0.7
 rhs2n sum2n hs2n 10meg noisy=0
-ehs2n hs2n hs2p dm2 0 1
+bhs2n hs2n 0 v = v(hs2p) + 0.1*tanh(v(dm2)/0.1)
 rhc2 cmfb2 hc2 10meg noisy=0
 ehc2 hc2 0 cm2 0 1
 

@@ -41,7 +41,7 @@ bench. Rows marked pending are listed in `signoff/pending`.
 | int1_swing_075, int2_swing_075, differential peak at 0.75 FS DC (own rows) | at most 0.6 V | 0.563 / 0.452 V | sdm075 |
 | quantizer_threshold_cm, worst trip error over +-30 mV of x2 common mode (own row) | at most 20 mV | 6.5 mV | quantizer_check |
 | ota1_offset_mismatch, ota1 offset at the modulator input, 3 samples (own row) | at most 1.73 mV | 0.67 mV | ota1_ac |
-| int1_cm_mismatch, x1 common mode against VCM, 3 samples (own row) | at most 51.8 mV | 4.6 mV (pending: 88.5 mV at slow_cold) | int1_settle |
+| int1_cm_mismatch, x1 common mode against VCM, 3 samples (own row) | at most 51.8 mV | 4.6 mV | int1_settle |
 | switch_* worst mid-rail gate (own rows) | at most 5 kOhm | 2.03 kOhm | switches |
 | sndr, model_agreement | 72 dB, 1 % | pending: the model is not built | model, sdm |
 
@@ -50,10 +50,10 @@ In the same run every sdm and sdm075 row is met at all four corners on the extra
 worst mean error is 0.14 % of FS at 0.5 FS and 0.43 % at 0.75 FS, the int1 peak 0.574 V at
 0.75 FS at slow_hot, the int2 peak 0.464 V at 0.75 FS at fast_cold, and the start-up common
 mode 25.5 mV at fast_cold. ota1's differential margin is 63.4 to 71.4 degrees, int1 settles in
-77 to 130 ns and the input noise is 20.5 to 24.8 uV. The one row missed is the x1 common mode
-under mismatch in one sample at slow_cold (88.5 mV against 51.8 mV), where the bench's preset op
-found a second solution with int1's summing nodes at 0.21 V instead of 0.7 V
-(`signoff/pending`). The worst trip error over the x2 common-mode range is 9.5 mV at slow_cold
+77 to 130 ns and the input noise is 20.5 to 24.8 uV. The x1 common mode under mismatch read 88.5 mV in one sample at slow_cold in that run, because
+the bench's preset op found a second solution with int1's summing nodes off their holds; with the
+differential hold bounded and the preset checked, the same sample reads -1.2 mV (`signoff sim`
+of int1_settle at slow_cold, extracted int1; doc/notes/p2-preset-second-solution.md). The worst trip error over the x2 common-mode range is 9.5 mV at slow_cold
 and the mid-rail gates reach 3.92 kOhm there.
 
 The schematic and extracted figures side by side, each with its run:

@@ -131,6 +131,6 @@ The clean-clone `.ci/run` at commit 2a4affe ran every bench of `signoff/ricta.to
 | sdm run time (min) / points a cycle | 69 / 687 | 70 / 664 | 73 / 692 | 75 / 716 |
 | sdm075 run time (min) / points a cycle | 34 / 694 | 32 / 667 | 34 / 702 | 36 / 723 |
 
-The ota1 offset at the input under mismatch was 0.09 to 0.71 mV over the twelve samples. int1_cm_mismatch gave 0.4 to 4.6 mV in eleven samples and 88.5 mV in sample 1 at slow_cold, where int1_settle also read 604 ns. Rerun directly, that deck's preset op (gmin stepping) put both int1 summing nodes at 0.206 V against their 0.7 V holds through 10 MOhm, with x1 at 0.466 V and cmfb1 at 0.345 V, where sample 2 starts at 0.700, 0.603 and 0.479 V. The `.nodeset` of 0.7 V on the summing nodes did not move it. From that start x1's common mode goes from -134 mV at 30 ns to +219 mV at 810 ns and sits near 88 mV through the last 600 ns of the long P2, because the refresh removes only part of a CMFB charge error a cycle. The figure therefore comes from a second DC solution of the held preset under this draw, and int1_settle has no check on its summing nodes after the preset, as the loop benches have on their held op. The row stays in `signoff/pending` until the preset reaches the right solution under every draw and the bench checks it.
+The ota1 offset at the input under mismatch was 0.09 to 0.71 mV over the twelve samples. int1_cm_mismatch gave 0.4 to 4.6 mV in eleven samples and 88.5 mV in sample 1 at slow_cold, where int1_settle also read 604 ns. Rerun directly, that deck's preset op (gmin stepping) put both int1 summing nodes at 0.206 V against their 0.7 V holds through 10 MOhm, with x1 at 0.466 V and cmfb1 at 0.345 V, where sample 2 starts at 0.700, 0.603 and 0.479 V. The `.nodeset` of 0.7 V on the summing nodes did not move it. From that start x1's common mode goes from -134 mV at 30 ns to +219 mV at 810 ns and sits near 88 mV through the last 600 ns of the long P2, because the refresh removes only part of a CMFB charge error a cycle. The figure therefore comes from a second DC solution of the held preset under this draw, and int1_settle has no check on its summing nodes after the preset, as the loop benches have on their held op. The differential hold is now bounded and the preset checked (note 'Preset op with a second solution under a mismatch draw'); the same sample then reads -1.2 mV and 76.3 ns.
 
 The sdm int1 peak at slow_cold rose to 0.531 V at 0.5 FS (0.394 V on the schematic at 40b5a76). That run is the first with CLK held through the ramp as well as the extracted cells, so the two causes are not separated.
