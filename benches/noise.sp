@@ -33,6 +33,8 @@ xi2 x1p x1n vcm vcmi vrefp vrefn sum2p sum2n x2p x2n cmfb2 vbn p1 p1b p1d p1db p
 
 * OTAS, BETA SOURCE AT THE OTA1 INPUT
 vbeta sum1n sum1n_gate dc 0 ac 0
+* x1 against the summing node, the charge on Ci over Ci; a B source adds no noise
+bheld held 0 v = v(x1p) - v(sum1p) - v(x1n) + v(sum1n)
 xo1 sum1n_gate sum1p x1p x1n cmfb1 vbn vdda 0 ota1
 xo2 sum2n sum2p x2p x2n cmfb2 vbn vdda 0 ota2
 
@@ -57,27 +59,47 @@ echo "beta = $&beta"
 echo "cp_gain = $gain_cp"
 alter @vbeta[acmag] = 0
 
-* SUMMING-NODE NOISE
-* In band, the differential summing-node noise enters the charge on Ci like the input,
-* scaled by (Cs + Cp)/Cs. Above the band it is sampled at the end of P2 and folds,
-* so its variance is divided by the OSR.
-set inband_v = -1
-set wide_v = -1
-set rz_v = -1
+* OTA NOISE, COUNTED ONCE
+* The P2 switches' thermal noise is the computed kT/C term (both phases), so the OTA
+* terms sum only the devices of ota1 and its bias from device summaries
+* (benches/noise_terms.py), which also names the largest devices of the
+* summing-node density at 50 MHz. In band, the summing-node difference enters the charge on
+* Ci like the input, scaled by (Cs + Cp)/Cs.
+* Above the band the OTA term is the noise of what P2 leaves held: the charge on Ci,
+* Ci times x1 against the summing node (held), referred to the input by Ci/Cs = 20/7
+* and, sampled once a cycle, folded over fs/2, so its variance is divided by the OSR.
+* The summing node itself is the wrong quantity: its floor near 50 MHz is ota1's
+* output stage seen through Ci, which is flat to the GHz on a small node. The charge
+* on Ci falls off beyond the closed loop and the switch's R Cs, and the bench
+* integrates it to 1 GHz and 10 GHz and judges nothing if the two differ by 2 % or
+* more. It counts the Cp share of the charge on Ci as well, which returns in P1, so
+* it leans high by up to Cp/Cs.
 save all
-noise v(sum1p, sum1n) vbeta dec 20 10 20k
-set inband_v = $&onoise_total
-
-* Above the band the summing-node noise is integrated to 100 MHz, where the P2
-* switch and the summing-node capacitance cut it off. The switch's own kT/C is
-* the computed term.
-noise v(sum1p, sum1n) vbeta dec 20 20k 100meg
-set wide_v = $&onoise_total
+set filetype = binary
+noise v(sum1p, sum1n) vbeta dec 20 10 20k 1
+write noise_inband_total.raw
+setplot previous
+write noise_inband.raw
+noise v(held) vbeta dec 20 20k 20g 1
+write noise_held_total.raw
+setplot previous
+write noise_held.raw
+set filetype = ascii
+noise v(sum1p, sum1n) vbeta dec 1 50meg 50meg 1
+write noise_floor.raw
+destroy all
+shell python3 $ROOT/benches/noise_terms.py noise_terms.raw noise_floor.raw noise_inband.raw noise_inband_total.raw noise_held.raw noise_held_total.raw 1e9 1e10 xo1 xb
+load noise_terms.raw
+set inband_v = $&inband_ota
+set held_low_v = $&held_ota_low
+set held_high_v = $&held_ota_high
+set held_all_v = $&held_all_high
 
 * RESISTOR NOISE CHECK
 * A one-point noise run with a device summary confirms that the nulling resistor,
 * a poly resistor, contributes noise. Extraction numbers the devices of ota1 anew, so
 * the rppd from x1 to zp is looked up in the cells netlist of this run.
+set rz_v = -1
 noise v(sum1p, sum1n) vbeta dec 1 1meg 1meg 1
 set filetype = ascii
 write noise_devices.raw
@@ -86,23 +108,35 @@ load nulling_resistor.raw
 let rz_noise = rz_density
 set rz_v = $&rz_noise
 echo "rz_density = $rz_v"
-if $inband_v > 0 and $wide_v > 0 and $rz_v > 0
-let kelvin = $temp + 273.15
-let ktc = sqrt(4*1.380649e-23*kelvin/(3.5e-12*32))
-let ota_inband = $gain_cp*$inband_v
-let ota_sampled = $gain_cp*$wide_v/sqrt(32)
-let total = sqrt(ktc^2 + ota_inband^2 + ota_sampled^2)
-let total_uv = 1e6*total
-let ktc_uv = 1e6*ktc
-let inband_uv = 1e6*ota_inband
-let sampled_uv = 1e6*ota_sampled
-echo "ktc_uvrms = $&ktc_uv"
-echo "ota_inband_uvrms = $&inband_uv"
-echo "ota_sampled_uvrms = $&sampled_uv"
-echo "note: input_uvrms is an estimate from .noise plus computed kT/C"
-echo "input_uvrms = $&total_uv"
+if $inband_v > 0 and $held_low_v > 0 and $held_high_v > 0 and $rz_v > 0
+  let kelvin = $temp + 273.15
+  let ktc = sqrt(4*1.380649e-23*kelvin/(3.5e-12*32))
+  let ota_inband = $gain_cp*$inband_v
+  let sampled_low = 20/7*$held_low_v/sqrt(32)
+  let ota_sampled = 20/7*$held_high_v/sqrt(32)
+  let sampled_all = 20/7*$held_all_v/sqrt(32)
+  let total = sqrt(ktc^2 + ota_inband^2 + ota_sampled^2)
+  let total_uv = 1e6*total
+  let ktc_uv = 1e6*ktc
+  let inband_uv = 1e6*ota_inband
+  let sampled_uv = 1e6*ota_sampled
+  let sampled_low_uv = 1e6*sampled_low
+  let sampled_all_uv = 1e6*sampled_all
+  let moved = 100*abs(ota_sampled - sampled_low)/ota_sampled
+  echo "ktc_uvrms = $&ktc_uv"
+  echo "ota_inband_uvrms = $&inband_uv"
+  echo "ota_sampled_1g_uvrms = $&sampled_low_uv"
+  echo "ota_sampled_uvrms = $&sampled_uv"
+  echo "sampled_moved_pct = $&moved"
+  echo "held_all_devices_uvrms = $&sampled_all_uv"
+  if moved < 2
+    echo "note: input_uvrms is an estimate from .noise plus computed kT/C"
+    echo "input_uvrms = $&total_uv"
+  else
+    echo "error: the sampled term moved $&moved % from 1 GHz to 10 GHz, not converged"
+  end
 else
-echo "error: a noise run or the poly resistor noise check found nothing, total not judged"
+  echo "error: a noise run or the poly resistor noise check found nothing, total not judged"
 end
 end
 .endc

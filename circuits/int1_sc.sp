@@ -190,8 +190,13 @@ XMTSN TPN P2B SUMN VCMI sg13_lv_pmos w=40u l=0.13u ng=1 as=13.6p ad=13.6p ps=80.
 * ESTIMATED WIRING
 XCWTPP TPP VSS cparasitic c=150f
 XCWTPN TPN VSS cparasitic c=150f
-XCWSUMP SUMP VSS cparasitic c=20f
-XCWSUMN SUMN VSS cparasitic c=20f
+* summing nodes as the drawn int1 extracts (Magic, capacitance only): 65 fF to VSS, 160 fF
+* between the two and 142 fF across the Ci array to their outputs
+XCWSUMP SUMP VSS cparasitic c=65f
+XCWSUMN SUMN VSS cparasitic c=65f
+XCWSUMPN SUMP SUMN cparasitic c=160f
+XCWSUMOP SUMP OUTP cparasitic c=142f
+XCWSUMON SUMN OUTN cparasitic c=142f
 XCWOUTP OUTP VSS cparasitic c=40f
 XCWOUTN OUTN VSS cparasitic c=40f
 XCWCMFB CMFB VSS cparasitic c=20f

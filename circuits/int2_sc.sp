@@ -121,8 +121,14 @@ XMTSN TPN P2B SUMN VCMI sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u
 * ESTIMATED WIRING
 XCWTPP TPP VSS cparasitic c=40f
 XCWTPN TPN VSS cparasitic c=40f
+* summing nodes: the drawn int1's, scaled by the plate area on them in P2 (866 against
+* 9020 um2, 0.096), 15 fF between the two and 14 fF to the outputs; 10 fF to VSS is kept
+* above the scaled 6 fF for the switch and OTA-input wiring
 XCWSUMP SUMP VSS cparasitic c=10f
 XCWSUMN SUMN VSS cparasitic c=10f
+XCWSUMPN SUMP SUMN cparasitic c=15f
+XCWSUMOP SUMP OUTP cparasitic c=14f
+XCWSUMON SUMN OUTN cparasitic c=14f
 XCWOUTP OUTP VSS cparasitic c=30f
 XCWOUTN OUTN VSS cparasitic c=30f
 XCWCMFB CMFB VSS cparasitic c=10f

@@ -207,3 +207,23 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        the same circuits at tt and slow_hot. The per-corner tables of the OTA,
        noise, clock and quantizer notes are written by ``tools/notes_tables.py``
        from the sign-off run and name it (``make notes_tables``, with tests).
+   * - DR19
+     - ``noise`` integrated the summing-node noise to a fixed 100 MHz and took
+       it as the sampled term. The integral had not converged: on the
+       schematic at slow_cold input_uvrms was 24.8, 34.2 and 38.8 uV at 100
+       MHz, 1 GHz and 10 GHz, and the extracted int1 read lower only because
+       of its larger summing-node capacitance.
+     - high
+     - The floor near 50 MHz is ota1's output PMOS and nulling resistor seen
+       through Ci (device summary), with the P2 switches a seventh of it at tt
+       on the schematic. Each source is counted once: the switches in the
+       computed kT/C term, ota1 and its bias in an in-band term and in a
+       sampled term taken from x1 against the summing node (the charge on
+       Ci), integrated to 1 GHz and 10 GHz. The summing-node wire estimates of
+       the int1_sc schematic and of int2_sc follow the drawn int1, scaled by
+       plate area for int2_sc. input_uvrms is 21.7 to 26.3 uV on the
+       extracted int1 and 17.9 to 24.8 uV on the schematic.
+     - ``input_noise`` at every corner; the bench prints no figure if the
+       sampled term moves 2 % or more from 1 GHz to 10 GHz (it moved 0.6 to
+       1.1 %); ``tests/test_noise_terms.py``;
+       ``doc/notes/noise-converged.md``.

@@ -41,7 +41,10 @@ FIGURES = {
     "noise": {
         "ktc_uvrms": (12.1656, 13.312, 11.2043, 11.0611),
         "ota_inband_uvrms": (8.3083, 9.9712, 7.723, 6.884),
-        "ota_sampled_uvrms": (17.7459, 20.3101, 20.8122, 16.2034),
+        "ota_sampled_1g_uvrms": (19.6012, 19.9737, 16.6664, 19.4445),
+        "ota_sampled_uvrms": (19.7271, 20.0966, 16.7709, 19.5735),
+        "sampled_moved_pct": (0.638542, 0.611472, 0.622805, 0.659037),
+        "held_all_devices_uvrms": (20.2663, 20.7071, 17.4046, 20.0554),
         "input_uvrms": (23.064, 26.1973, 24.7959, 20.8627),
         "beta": (0.72396, 0.72512, 0.7263, 0.72311),
     },
@@ -153,6 +156,10 @@ def test_cells_land_by_corner_and_column(setup):
     assert cells["fast_cold"]["kT/C (uV)"] == "11.1"
     assert cells["slow_hot"]["OTA in band (uV)"] == "10.0"
     assert cells["slow_cold"]["beta"] == "0.726"
+    assert cells["tt"]["OTA sampled to 1 GHz (uV)"] == "19.60"
+    assert cells["tt"]["to 10 GHz (uV)"] == "19.73"
+    assert cells["fast_cold"]["moved (%)"] == "0.66"
+    assert cells["slow_cold"]["held, every device (uV)"] == "17.4"
     assert "stale" not in block
 
     block, cells = table(notes, "clkgen-phase-loads.md", "clkgen_phase_edges")

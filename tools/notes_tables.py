@@ -148,7 +148,10 @@ def noise_budget(figure):
     return [
         fixed(figure("noise", "ktc_uvrms"), 1),
         fixed(figure("noise", "ota_inband_uvrms"), 1),
-        fixed(figure("noise", "ota_sampled_uvrms"), 1),
+        fixed(figure("noise", "ota_sampled_1g_uvrms"), 2),
+        fixed(figure("noise", "ota_sampled_uvrms"), 2),
+        fixed(figure("noise", "sampled_moved_pct"), 2),
+        fixed(figure("noise", "held_all_devices_uvrms"), 1),
         fixed(figure("noise", "input_uvrms"), 1),
         fixed(figure("noise", "beta"), 3),
     ]
@@ -191,7 +194,8 @@ TABLES = (
     ),
     Table(
         "noise_budget", "noise-estimate.md",
-        ("Corner", "kT/C (uV)", "OTA in band (uV)", "OTA sampled (uV)", "input_uvrms (uV)", "beta"),
+        ("Corner", "kT/C (uV)", "OTA in band (uV)", "OTA sampled to 1 GHz (uV)", "to 10 GHz (uV)",
+         "moved (%)", "held, every device (uV)", "input_uvrms (uV)", "beta"),
         ("input_noise",),
         noise_budget,
     ),

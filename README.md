@@ -31,7 +31,7 @@ bench. Rows marked pending are listed in `signoff/pending`.
 | int1_settling, largest charge step to 0.05 % | at most 300 ns | 105 ns | int1_settle |
 | ota1_pm_dm, ota1_pm_cm | at least 55 deg | 66.9 / 118.3 deg | ota1_loop |
 | ota2_pm_dm, ota2_pm_cm | at least 55 deg | 72.3 / 120.9 deg | ota2_loop |
-| input_noise, in-band, estimate from .noise plus computed kT/C | at most 30 uV | 22.8 uV | noise |
+| input_noise, in-band, estimate from .noise plus computed kT/C, sampled term converged to 10 GHz | at most 30 uV | 24.8 uV (`signoff sim` of noise after 2a4affe) | noise |
 | dc_mean_typical, 200-cycle mean at 0.5 FS | within 1 % of FS | 0 % | sdm |
 | int1_swing, int2_swing, differential peak at 0.5 FS | at most 0.6 V | 0.429 / 0.336 V | sdm |
 | startup, output common mode over cycles 40 to 50 | at most 30 mV | 11.3 mV | sdm |
@@ -50,7 +50,7 @@ In the same run every sdm and sdm075 row is met at all four corners on the extra
 worst mean error is 0.14 % of FS at 0.5 FS and 0.43 % at 0.75 FS, the int1 peak 0.574 V at
 0.75 FS at slow_hot, the int2 peak 0.464 V at 0.75 FS at fast_cold, and the start-up common
 mode 25.5 mV at fast_cold. ota1's differential margin is 63.4 to 71.4 degrees, int1 settles in
-77 to 130 ns and the input noise is 20.5 to 24.8 uV. The x1 common mode under mismatch read 88.5 mV in one sample at slow_cold in that run, because
+77 to 130 ns and the input noise, estimated to 100 MHz in that run, is 20.5 to 24.8 uV; the converged estimate is 21.7 to 26.3 uV (24.79 / 26.26 / 21.71 / 23.72 uV, `signoff sim` of noise at every corner on the extracted int1; 23.67 / 24.78 / 17.92 / 22.89 uV on the schematic with the drawn wire loads; doc/notes/noise-converged.md). The x1 common mode under mismatch read 88.5 mV in one sample at slow_cold in that run, because
 the bench's preset op found a second solution with int1's summing nodes off their holds; with the
 differential hold bounded and the preset checked, the same sample reads -1.2 mV (`signoff sim`
 of int1_settle at slow_cold, extracted int1; doc/notes/p2-preset-second-solution.md). The worst trip error over the x2 common-mode range is 9.5 mV at slow_cold
