@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/ricta.toml
 
-.PHONY: check test signoff pending sdm sdm_inputs loop corners layout crossings probe notes_tables
+.PHONY: check test signoff pending sdm sdm_inputs loop model logic flow corners layout crossings probe notes_tables
 
 # project tests, the pending list, then the whole sign-off
 check: test pending layout signoff
@@ -53,6 +53,19 @@ notes_tables:
 # difference equations, peaks, SQNR and the DAC mismatch sweep
 loop:
 	$(PYTHON) model/loop.py
+
+# the real-number model on the design values: SNDR at 0.75 FS, idle-channel noise
+model:
+	$(PYTHON) model/run_model.py model/nominal.params
+
+# the controller's testbench around the model and its reset test in Icarus
+logic:
+	$(PYTHON) benches/logic.py tb
+	$(PYTHON) benches/logic.py reset
+
+# the controller through the stock OpenROAD flow, slow and fast corners
+flow:
+	$(PYTHON) benches/logic_flow.py --work build/flow
 
 # one bench at every corner, e.g. make corners BENCH=ota1_loop
 corners:

@@ -203,14 +203,24 @@ def measure(time, signal, options):
     supply = time_mean(time, delivered, cycle_start(options.window[0]),
                        cycle_start(options.window[1] + 1))
 
+    # WINDOW START
+    # The integrators hold through P1, where the comparators sample x2, so the state that
+    # a model of the window starts from is read in the middle of the first P1.
+    held = cycle_start(options.window[0]) + PERIOD_S / 4
+    x1_start = float(np.interp(held, time, signal["x1p"] - signal["x1n"]))
+    x2_start = float(np.interp(held, time, signal["x2p"] - signal["x2n"]))
+
     figures = [
         ("cycles", cycles, "%d"),
         ("input_mean", expected, "%.4f"),
+        ("window_mean", cycle_mean(*options.window), "%.6f"),
         ("mean_error_pct", 100 * abs(cycle_mean(*options.window) - expected), "%.4f"),
         ("int1_peak_v", int1, "%.4f"),
         ("int2_peak_v", int2, "%.4f"),
         ("startup_cm_mv", 1e3 * max(common), "%.3f"),
         ("supply_ua", 1e6 * supply, "%.2f"),
+        ("x1_start_v", x1_start, "%.6f"),
+        ("x2_start_v", x2_start, "%.6f"),
     ]
     if options.test_cycles is not None:
         figures.append(("test_mean_pct", 100 * abs(cycle_mean(*options.test_cycles)), "%.4f"))

@@ -509,8 +509,8 @@ def test_script_reads_signoff_dir(tmp_path):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["cycles", "input_mean", "mean_error_pct", "int1_peak_v", "int2_peak_v", "startup_cm_mv",
-                     "supply_ua", "test_mean_pct"]
+    assert names == ["cycles", "input_mean", "window_mean", "mean_error_pct", "int1_peak_v", "int2_peak_v",
+                     "startup_cm_mv", "supply_ua", "x1_start_v", "x2_start_v", "test_mean_pct"]
 
 
 def test_script_fails_on_empty_folder(tmp_path):
@@ -520,3 +520,24 @@ def test_script_fails_on_empty_folder(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "sdm.dat" in result.stderr
+
+
+# WINDOW START AND MEAN
+
+@pytest.mark.parametrize("x1, x2", [(0.3, 0.2), (0.2, 0.3)])
+def test_window_start_state(capsys, tmp_path, x1, x2):
+    bench = Bench()
+    bench.x1_amplitude, bench.x2_amplitude = x1, x2
+    figures = passes(capsys, bench, tmp_path)
+
+    # middle of P1 of cycle 50, where the integrators hold
+    phase = np.sin(2 * np.pi * (50 * T + T / 4) / (4 * T))
+    assert figures["x1_start_v"] == pytest.approx(x1 * phase, abs=1.5e-3)
+    assert figures["x2_start_v"] == pytest.approx(x2 * phase, abs=1.5e-3)
+
+
+def test_window_mean(capsys, tmp_path):
+    bench = Bench()
+    bench.codes = np.array([2 if k < 50 else [5, 6, 6, 6][k % 4] for k in range(CYCLES)])
+    figures = passes(capsys, bench, tmp_path)
+    assert figures["window_mean"] == pytest.approx((3 / 7 + 3 * 5 / 7) / 4, abs=1e-5)
