@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/ricta.toml
 
-.PHONY: check test signoff pending sdm sdm_inputs loop model logic flow corners layout crossings probe notes_tables
+.PHONY: check test signoff pending sdm sdm_inputs loop model logic flow plots corners layout crossings probe notes_tables
 
 # project tests, the pending list, then the whole sign-off
 check: test pending layout signoff
@@ -66,6 +66,14 @@ logic:
 # the controller through the stock OpenROAD flow, slow and fast corners
 flow:
 	$(PYTHON) benches/logic_flow.py --work build/flow
+
+# The datasheet curves: the model at tt and slow_hot from the parameters that the model
+# bench of the last sign-off run measured (first mismatch sample), and a controller read-out.
+MODEL_RUNS ?= build/signoff/ricta/spec/model
+plots:
+	$(PYTHON) doc/plots/plot_model.py $(MODEL_RUNS)/tt_sample_1/ricta.params \
+	  $(MODEL_RUNS)/slow_hot_sample_1/ricta.params --labels tt slow_hot --out-dir doc/plots
+	$(PYTHON) doc/plots/plot_controller.py --out-dir doc/plots
 
 # one bench at every corner, e.g. make corners BENCH=ota1_loop
 corners:

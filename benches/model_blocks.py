@@ -272,13 +272,8 @@ def characterise(header, netlist, workdir, with_noise=True):
     if not own_copy.exists():
         own_copy.symlink_to(Path(netlist).resolve())
 
-    def deck(name, extra="", coarser=None):
+    def deck(name, extra=""):
         text = adapt_deck(BENCHES / f"{name}.sp", header, netlist, cells, extra)
-        if coarser:
-            old, new = coarser
-            if text.count(old) != 1:
-                raise BlockError(f"{name}: '{old}' not found once")
-            text = text.replace(old, new)
         return run_deck(text, workdir, name)
 
     ac = deck("ota1_ac")
@@ -293,9 +288,7 @@ def characterise(header, netlist, workdir, with_noise=True):
             noise, ["beta", "ktc_uvrms", "ota_inband_uvrms", "ota_sampled_uvrms"], "noise")
     settle = deck("int1_settle", SLEW_LINES)
     slew1, slew2 = require(settle, ["ota1_slew_v_per_s", "ota2_slew_v_per_s"], "int1_settle")
-    # The P2 time needs the gap to a tenth of a nanosecond, not the edge rates that the
-    # clock bench's 50 ps step resolves, so its step is made 0.2 ns.
-    clock = deck("clkgen_check", coarser=("tran 20p 3.2u 0 50p", "tran 0.1n 3.2u 0 0.2n"))
+    clock = deck("clkgen_check")
     (gap_ns,) = require(clock, ["nonoverlap_ns"], "clkgen_check")
 
     resonator = {}

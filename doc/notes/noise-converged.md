@@ -39,8 +39,8 @@ input_uvrms in uV, tt / slow_hot / slow_cold / fast_cold.
 |---|---|---|---|---|
 | old (to 100 MHz), schematic | clean-clone CI run at commit 40b5a76 | 23.09 / 26.23 / 24.83 / 20.88 | 17.8 / 20.3 / 20.8 / 16.2 | not measured |
 | old (to 100 MHz), extracted int1 | clean-clone CI run at commit 2a4affe | 22.79 / 24.77 / 20.51 / 21.20 | | not measured |
-| new, schematic with the drawn wire loads | `signoff sim signoff/ricta.toml noise -D int1_schematic=circuits/int1_sc.sp --schematic` on the commit that adds this note | 23.67 / 24.78 / 17.92 / 22.89 | 18.21 / 17.92 / 11.27 / 18.52 | 0.59 / 0.59 / 1.09 / 0.60 % |
-| new, extracted int1 | `signoff sim signoff/ricta.toml noise` on the same commit | 24.79 / 26.26 / 21.71 / 23.72 | 19.73 / 20.10 / 16.77 / 19.57 | 0.64 / 0.61 / 0.62 / 0.66 % |
+| new, schematic with the drawn wire loads | `signoff sim signoff/ricta.toml noise -D int1_schematic=circuits/int1_sc.sp --schematic` on the tree of commit 8de8f9f | 23.67 / 24.78 / 17.92 / 22.89 | 18.21 / 17.92 / 11.27 / 18.52 | 0.59 / 0.59 / 1.09 / 0.60 % |
+| new, extracted int1 | `signoff sim signoff/ricta.toml noise` on the same tree, and the clean-clone CI run at commit 8de8f9f to the printed digits | 24.79 / 26.26 / 21.71 / 23.72 | 19.73 / 20.10 / 16.77 / 19.57 | 0.64 / 0.61 / 0.62 / 0.66 % |
 
 Terms of the new extracted run: kT/C 12.17 / 13.29 / 11.17 / 11.17 uV, OTA in band 8.79 / 10.45 / 8.08 / 7.40 uV, sampled to 1 GHz 19.60 / 19.97 / 16.67 / 19.44 uV, held summed over every device 20.27 / 20.71 / 17.40 / 20.06 uV, beta 0.713 / 0.715 / 0.715 / 0.710. On the schematic the in-band term is 8.99 / 10.78 / 8.31 / 7.49 uV and beta 0.708 / 0.709 / 0.709 / 0.707.
 
