@@ -1,7 +1,8 @@
 import math
+import os
 import re
-import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -9,7 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CIRCUITS = ROOT / "circuits"
 
+# P2 TIME
+# Half the period less the widest non-overlap gap that the clock_gap row allows. With tau
+# near 20 ns and P2 near 380 ns a settling error of e^-19 of the step is left, so the
+# model does not take the gap of each corner.
 CLOCK_PERIOD_S = 781.25e-9
+CLOCK_GAP_MAX_S = 10e-9
+PHASE_S = CLOCK_PERIOD_S / 2 - CLOCK_GAP_MAX_S
+
+DECKS_AT_ONCE = 4
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -109,15 +118,18 @@ def run_deck(text, workdir, name):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     log = workdir / f"{name}.log"
-    # no time limit of its own: the bench's minutes bound the whole run
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_S[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BlockError(f"{name}: ngspice exit status {result.returncode}, see {log}")
-    return parse_figures(result.stdout)
+
+    # No time limit of its own: the bench's minutes bound the whole run. The child's own
+    # rusage is taken, because the decks of one bench run side by side.
+    with open(log, "w") as output:
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=output,
+                                 stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    CPU_S[name] = usage.ru_utime + usage.ru_stime
+    if child.returncode != 0:
+        raise BlockError(f"{name}: ngspice exit status {child.returncode}, see {log}")
+    return parse_figures(log.read_text(errors="replace"))
 
 
 def require(figures, names, deck):
@@ -130,27 +142,18 @@ def require(figures, names, deck):
     return [figures[name] for name in names]
 
 
-# SLEW
-# The steepest slope of each integrator output in the long P2 of int1_settle, whose int1
-# step is the largest |u - v| of the loop. Where an OTA does not slew there, the slope
-# is step/tau, a lower bound of its slew rate that keeps every smaller step linear. The
-# first 10 ns are left out: the charge step reaches the output through Ci at once there,
-# a jump of a few hundred V/us that is no slewing of the OTA.
-SLEW_LINES = """
-let x2d = v(x2p) - v(x2n)
-let slope1 = abs(deriv(x1d))
-let slope2 = abs(deriv(x2d))
-meas tran ota1_slew max slope1 from=1222.25n to=1600n
-meas tran ota2_slew max slope2 from=1222.25n to=1600n
-echo "ota1_slew_v_per_s = $&ota1_slew"
-echo "ota2_slew_v_per_s = $&ota2_slew"
-"""
-
-# RESONATOR
+# RESONATOR AND SLEW
 # x2 is preset 0.2 V above and below its common mode, with the input and both DAC codes
 # alike, and the change of x1 over the next cycle is taken in each. The integrators are
 # instantiated from the modulator's own wiring, so a swapped X2P and X2N shows as a sign.
+# The input and int1's code give the largest |u - v| of the loop, as in int1_settle, and
+# the steepest slope of each output in that P2 is taken as its OTA's slew rate. Where an
+# OTA does not slew, the slope is step/tau, a lower bound that keeps every smaller step
+# linear. The first 10 ns are left out: the charge step reaches the output through Ci at
+# once there, a jump of a few hundred V/us that is no slewing of the OTA.
 RESONATOR_X2_V = 0.2
+RESONATOR_INPUT_V = (0.773, 0.427)
+RESONATOR_UNITS = (3, 4)                      # int1 and int2 units up
 RESONATOR_CONTROL = """.control
 set num_threads=1
 .include {preset}
@@ -163,9 +166,15 @@ let x2d = v(x2p) - v(x2n)
 meas tran x1_start find x1d at=428n
 meas tran x1_end find x1d at=820n
 meas tran x2_held find x2d at=420n
+let slope1 = abs(deriv(x1d))
+let slope2 = abs(deriv(x2d))
+meas tran slew1 max slope1 from=441n to=820n
+meas tran slew2 max slope2 from=441n to=820n
 let x1_change = x1_end - x1_start
 echo "x1_change_{tag} = $&x1_change"
 echo "x2_held_{tag} = $&x2_held"
+echo "ota1_slew_{tag} = $&slew1"
+echo "ota2_slew_{tag} = $&slew2"
 if $preset_bad > 0
   echo "error: resonator preset off its bounds"
 end
@@ -218,8 +227,7 @@ def resonator_deck(header, netlist, cells, x2, preset):
             if node.upper() == "VSS":
                 mapped.append("0")
                 continue
-            # int1 takes three units up, int2 four, as in the settling bench
-            units = 3 if words is int1 else 4
+            units = RESONATOR_UNITS[0] if words is int1 else RESONATOR_UNITS[1]
             net = dac_net(node, units)
             mapped.append(net if net else node.lower())
         mapped.append(words[-1])
@@ -234,9 +242,9 @@ def resonator_deck(header, netlist, cells, x2, preset):
         f".include {CIRCUITS / 'int2.sp'}" if "int2" not in cells else "",
         f".include {CIRCUITS / 'quantizer.sp'}" if "quantizer" not in cells else "",
         network,
-        "vinp_src vinp_s 0 0.6",
+        f"vinp_src vinp_s 0 {RESONATOR_INPUT_V[0]}",
         "rinp vinp_s vinp 1k",
-        "vinn_src vinn_s 0 0.6",
+        f"vinn_src vinn_s 0 {RESONATOR_INPUT_V[1]}",
         "rinn vinn_s vinn 1k",
         *instances,
         RESONATOR_CONTROL.format(preset=preset, x2=x2, tag=tag),
@@ -272,37 +280,43 @@ def characterise(header, netlist, workdir, with_noise=True):
     if not own_copy.exists():
         own_copy.symlink_to(Path(netlist).resolve())
 
-    def deck(name, extra=""):
-        text = adapt_deck(BENCHES / f"{name}.sp", header, netlist, cells, extra)
-        return run_deck(text, workdir, name)
+    def deck(name):
+        return run_deck(adapt_deck(BENCHES / f"{name}.sp", header, netlist, cells), workdir, name)
 
-    ac = deck("ota1_ac")
-    (gain_db,) = require(ac, ["gain_db"], "ota1_ac")
-    loop1 = deck("ota1_loop")
-    (fc1,) = require(loop1, ["ota1_fc_dm"], "ota1_loop")
-    loop2 = deck("ota2_loop")
-    fc2, peak2 = require(loop2, ["ota2_fc_dm", "ota2_peak_gain_dm"], "ota2_loop")
-    if with_noise:
-        noise = deck("noise")
-        beta1, ktc, inband, sampled = require(
-            noise, ["beta", "ktc_uvrms", "ota_inband_uvrms", "ota_sampled_uvrms"], "noise")
-    settle = deck("int1_settle", SLEW_LINES)
-    slew1, slew2 = require(settle, ["ota1_slew_v_per_s", "ota2_slew_v_per_s"], "int1_settle")
-    clock = deck("clkgen_check")
-    (gap_ns,) = require(clock, ["nonoverlap_ns"], "clkgen_check")
-
-    resonator = {}
     preset = workdir / "p2_preset_modulator.inc"
     preset.write_text(with_internal_nets((BENCHES / "p2_preset.inc").read_text()))
-    for x2 in (RESONATOR_X2_V, -RESONATOR_X2_V):
-        resonator.update(run_deck(resonator_deck(header, netlist, cells, x2, preset), workdir,
-                                  f"resonator_{'high' if x2 > 0 else 'low'}"))
+
+    def resonator(x2):
+        tag = "high" if x2 > 0 else "low"
+        return run_deck(resonator_deck(header, netlist, cells, x2, preset), workdir, f"resonator_{tag}")
 
     sys.path.insert(0, str(BENCHES))
     import trip_points
     import unit_caps
-    trips = trip_points.measure(header, netlist, workdir / "trips")
-    caps = unit_caps.measure(header, netlist, workdir / "caps")
+
+    # The decks are independent, so they run side by side, one thread of ngspice each.
+    jobs = {"ota1_ac": lambda: deck("ota1_ac"), "ota1_loop": lambda: deck("ota1_loop"),
+            "ota2_loop": lambda: deck("ota2_loop"),
+            "resonator_high": lambda: resonator(RESONATOR_X2_V),
+            "resonator_low": lambda: resonator(-RESONATOR_X2_V),
+            "trips": lambda: trip_points.measure(header, netlist, workdir / "trips"),
+            "caps": lambda: unit_caps.measure(header, netlist, workdir / "caps")}
+    if with_noise:
+        jobs["noise"] = lambda: deck("noise")
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    (gain_db,) = require(results["ota1_ac"], ["gain_db"], "ota1_ac")
+    (fc1,) = require(results["ota1_loop"], ["ota1_fc_dm"], "ota1_loop")
+    fc2, peak2 = require(results["ota2_loop"], ["ota2_fc_dm", "ota2_peak_gain_dm"], "ota2_loop")
+    if with_noise:
+        beta1, ktc, inband, sampled = require(
+            results["noise"], ["beta", "ktc_uvrms", "ota_inband_uvrms", "ota_sampled_uvrms"], "noise")
+    resonator_figures = {**results["resonator_high"], **results["resonator_low"]}
+    slew1 = max(require(resonator_figures, ["ota1_slew_high", "ota1_slew_low"], "resonator"))
+    slew2 = max(require(resonator_figures, ["ota2_slew_high", "ota2_slew_low"], "resonator"))
+    trips, caps = results["trips"], results["caps"]
 
     # feedback factors from the measured capacitors, summing-node wiring left out
     sampling2 = caps["int2_sampling_p"] + sum(caps[f"int2_unit_p{k}"] for k in range(7))
@@ -315,7 +329,7 @@ def characterise(header, netlist, workdir, with_noise=True):
     figures.update(caps)
     figures.update({f"trip{k}": trips[k] for k in range(7)})
     figures.update({
-        "int1_resonator": resonator_gain(resonator),
+        "int1_resonator": resonator_gain(resonator_figures),
         "ota1_gain": 10 ** (gain_db / 20),
         "ota1_gbw_hz": fc1 / beta1,
         "ota1_beta": beta1,
@@ -324,7 +338,7 @@ def characterise(header, netlist, workdir, with_noise=True):
         "ota2_gbw_hz": fc2 / beta2,
         "ota2_beta": beta2,
         "ota2_slew_v_per_s": slew2,
-        "phase_s": CLOCK_PERIOD_S / 2 - gap_ns * 1e-9,
+        "phase_s": PHASE_S,
         "ktc_uvrms": ktc,
         "ota_uvrms": math.hypot(inband, sampled),
     })

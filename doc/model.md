@@ -71,13 +71,13 @@ The design values are in brackets.
 | ota1_beta, ktc_uvrms, ota_uvrms | `noise` | summing-node divider; kT/C; the in-band and sampled ota1 terms, root-sum-square |
 | ota2_gain, ota2_gbw_hz | `ota2_loop` | peak differential loop gain and crossover, each over ota2_beta |
 | ota2_beta | capacitors | Ci2 over Ci2 + Cs2 + the seven units, summing-node wiring left out |
-| ota1_slew_v_per_s, ota2_slew_v_per_s | `int1_settle` | steepest slope of x1 and of x2 in the long P2 |
-| phase_s | `clkgen_check` | half the period less the non-overlap gap |
 | int1_resonator | own deck | change of x1 over one cycle with x2 preset 0.2 V above and below, same input and codes, int1 and int2 instantiated from the modulator's own wiring |
+| ota1_slew_v_per_s, ota2_slew_v_per_s | the same deck | steepest slope of x1 and of x2 in that P2, from 10 ns after its edge, the larger of the two runs; the input and int1's code give the largest \|u - v\| of the loop, as in `int1_settle` |
+| phase_s | none | half the period less the 10 ns widest gap of the clock_gap row, 380.6 ns |
 | trip0 .. trip6 | `benches/trip_points.py` | bisection of each comparator on its own x2 source, one ladder |
 | int1_*, int2_* capacitors | `benches/unit_caps.py` | charge per volt into the held summing node, one AC point each |
 
-The slope of x1 is the step over tau where the OTA does not slew, a lower bound of its slew rate. The model then keeps that step and every smaller one linear. Each deck draws its own mismatch from the sample's seed, so the parameters of one sample are draws of the same devices in different decks, not one draw.
+The slope of x1 is the step over tau where the OTA does not slew, a lower bound of its slew rate. The model then keeps that step and every smaller one linear. P2 is not measured, because with tau near 20 ns the error left after 380 ns is below e^-19 of the step. The decks run four at a time, each on one thread. Each deck draws its own mismatch from the sample's seed, so the parameters of one sample are draws of the same devices in different decks, not one draw.
 
 The `sdm` bench makes the same characterisation at its corner without the noise bench (a transient carries no noise), starts the model from x1 and x2 in the middle of the window's first P1, and runs the same 200 cycles (`benches/sdm_run.py`).
 
