@@ -79,11 +79,13 @@ plots:
 corners:
 	for corner in tt slow_hot slow_cold fast_cold; do signoff sim $(CONFIG) $(BENCH) --corner $$corner; done
 
+# The kit's PCell library writes and removes fixed file names in the temporary folder, so
+# two layout builds at once (the planted faults) collide; each gets a folder of its own.
 # the drawn first integrator, the int1_sc schematic without its wire estimate for LVS, and
 # the extraction with merged fingers that the loop benches simulate
 layout:
 	mkdir -p build/layout
-	$${PYTHON_EXE:-python3} layout/int1.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $${PYTHON_EXE:-python3} layout/int1.py; status=$$?; rm -rf $$scratch; exit $$status
 	sed '/^\* ESTIMATED WIRING/,/^$$/d' circuits/int1_sc.sp > build/layout/int1_sc.sp
 	signoff extract signoff/int1.toml
 	for cell in ota1 int1_sc; do \
