@@ -132,8 +132,10 @@ instance by `tools/merge_fingers.py` (ota1 has 128 PSP instances as extracted, 1
 Magic's own 23 % longer (doc/notes/int1-extracted-in-loop.md).
 
 In the clean-clone `.ci/run` at commit c75a0ec (empty HOME, nothing else running) every spec
-row passed at every corner in 82 minutes of signoff's spec group, and the planted faults
-followed. The sdm runs took 74 to 78 minutes a corner, against the 25 minutes and the whole
+row passed at every corner in 82 minutes of signoff's spec group, and the whole run took 92.6
+minutes and 648 core-minutes on 8 cores. The Miller fault's layout build failed there because
+two fault builds shared the kit's temporary file (doc/notes/layout-build-temp-collision.md,
+mended after that run; the whole run was not repeated). The sdm runs took 74 to 78 minutes a corner, against the 25 minutes and the whole
 CI's 40 minutes and about 150 core-minutes that we aim at (`signoff/pending`). The run at
 commit 2a4affe, without the model and the controller, took 78.2 minutes and 527 core-minutes.
 
