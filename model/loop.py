@@ -1,4 +1,5 @@
 import itertools
+import math
 import os
 import sys
 from functools import lru_cache
@@ -82,6 +83,16 @@ TRIP_PROBE_V = 10e-3                          # sign-pattern search
 TRIP_HIGH_V = 20e-3                           # bisection bracket
 TRIP_STEPS = 10
 SEARCH_STATES = 4
+
+# RANDOM TRIP ERRORS
+# Untrimmed comparator offsets are random, so the mismatch row's limit comes from a sigma
+# whose 90th-percentile loss over seeded draws is 0.5 dB, not from the worst sign pattern.
+RANDOM_TRIP_DRAWS = 40
+RANDOM_TRIP_SEED = 7
+RANDOM_TRIP_PERCENTILE = 90
+RANDOM_TRIP_HIGH_V = 20e-3
+ROW_SAMPLES = 3                               # mismatch samples of the trip-point row
+ROW_PASS_SHARE = 0.9                          # a comparator at the derived sigma passes this often
 
 # INPUT OFFSET
 DC_LIMIT_PCT = 1.0                            # DC-accuracy row, share of full scale
@@ -437,6 +448,66 @@ def trip_limit_v(pattern, loss_db=TRIP_LOSS_DB, high=TRIP_HIGH_V, steps=TRIP_STE
     return low
 
 
+def random_trip_draws(draws=RANDOM_TRIP_DRAWS, seed=RANDOM_TRIP_SEED):
+    """Unit-sigma trip errors, one row of seven per draw, the same for every sigma tried."""
+    return np.random.default_rng(seed).standard_normal((draws, UNITS))
+
+
+def random_trip_losses_db(sigma, draws=None, states=STATES, samples=SAMPLES, signal_bin=SIGNAL_BIN):
+    """SQNR at 0.75 FS lost in each draw when the trip points move by sigma times the draw."""
+    draws = random_trip_draws() if draws is None else np.atleast_2d(draws)
+    if not (np.isfinite(sigma) and sigma >= 0):
+        raise ValueError("need a finite sigma of at least 0")
+    if sigma == 0:
+        return np.zeros(draws.shape[0])
+    sqnr = case_sqnr_db(thresholds=THRESHOLDS_V + sigma * checked_thresholds(draws), states=states,
+                        samples=samples, signal_bin=signal_bin)
+    return ideal_sqnr_db(states, samples, signal_bin) - sqnr
+
+
+def random_trip_sigma_v(loss_db=TRIP_LOSS_DB, percentile=RANDOM_TRIP_PERCENTILE, draws=None,
+                        high=RANDOM_TRIP_HIGH_V, steps=TRIP_STEPS, states=STATES, samples=SAMPLES,
+                        signal_bin=SIGNAL_BIN):
+    """Largest offset sigma whose percentile loss over the draws stays below loss_db, by bisection."""
+    draws = random_trip_draws() if draws is None else np.atleast_2d(draws)
+    if draws.shape[0] < 10:
+        raise ValueError("a percentile needs at least 10 draws, not %d" % draws.shape[0])
+
+    def loss(sigma):
+        return np.percentile(random_trip_losses_db(sigma, draws, states, samples, signal_bin), percentile)
+
+    if loss(high) < loss_db:
+        raise ValueError("%.1f mV of sigma costs less than %.2f dB, widen the bracket" % (1e3 * high, loss_db))
+    low = 0.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if loss(middle) < loss_db:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def worst_of_normal(count, share=ROW_PASS_SHARE):
+    """q such that the largest |error| of count unit-normal draws stays below q with the given share."""
+    if count < 1 or not 0 < share < 1:
+        raise ValueError("need at least one draw and a share between 0 and 1")
+    each = share ** (1 / count)
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if math.erf(middle / math.sqrt(2)) < each:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sampled_trip_limit_v(sigma, samples=ROW_SAMPLES, share=ROW_PASS_SHARE):
+    """Worst trip error over the row's samples of seven comparators that sigma allows."""
+    return sigma * worst_of_normal(samples * UNITS, share)
+
+
 # INPUT OFFSET
 
 def window_error_pct(level=DC_LEVEL, cycles=DC_RUN_CYCLES, window=DC_CYCLES):
@@ -542,6 +613,14 @@ def main():
     report("trip_limit_mv", 1e3 * limit, 2)
     report("trip_loss_at_limit_db", trip_loss_db(limit, pattern), 3)
     report("trip_loss_at_double_db", trip_loss_db(2 * limit, pattern), 3)
+    sigma = random_trip_sigma_v()
+    losses = random_trip_losses_db(sigma)
+    report("random_trip_draws", RANDOM_TRIP_DRAWS, None)
+    report("random_trip_sigma_mv", 1e3 * sigma, 2)
+    report("random_trip_loss_median_db", np.median(losses), 3)
+    report("random_trip_loss_p90_db", np.percentile(losses, RANDOM_TRIP_PERCENTILE), 3)
+    report("random_trip_loss_worst_db", losses.max(), 3)
+    report("trip_sampled_limit_mv", 1e3 * sampled_trip_limit_v(sigma), 2)
 
     # INPUT OFFSET
     window = window_error_pct()

@@ -356,6 +356,64 @@ def test_trip_limit_needs_a_bracket():
         loop.trip_limit_v(WORST, high=1e-4, steps=2, **SHORT)
 
 
+# RANDOM TRIP ERRORS
+
+@pytest.mark.parametrize("count, share, expected", [(1, 0.9, 1.6449), (1, 0.5, 0.6745), (21, 0.9, 2.8067)])
+def test_worst_of_normal_known_answers(count, share, expected):
+    assert loop.worst_of_normal(count, share) == pytest.approx(expected, abs=2e-4)
+
+
+def test_worst_of_normal_against_seeded_draws():
+    z = np.random.default_rng(3).standard_normal((200000, 21))
+    q = loop.worst_of_normal(21)
+    assert np.mean(np.abs(z).max(axis=1) < q) == pytest.approx(0.9, abs=0.003)
+
+
+def test_sampled_limit_scales_with_sigma_and_count():
+    assert loop.sampled_trip_limit_v(4e-3) == pytest.approx(4e-3 * 2.8067, rel=1e-4)
+    assert loop.sampled_trip_limit_v(8e-3) == pytest.approx(2 * loop.sampled_trip_limit_v(4e-3))
+    assert loop.sampled_trip_limit_v(4e-3, samples=1) < loop.sampled_trip_limit_v(4e-3, samples=3)
+
+
+@pytest.mark.parametrize("count, share", [(0, 0.9), (21, 0.0), (21, 1.0), (21, np.nan)])
+def test_worst_of_normal_rejects_bad_input(count, share):
+    with pytest.raises(ValueError):
+        loop.worst_of_normal(count, share)
+
+
+def test_random_trip_sigma_holds_its_percentile():
+    # Losses scatter by a few tenths of a dB at 2**15 samples, so the bound is checked with
+    # a factor of 2 on sigma, which costs well over the 0.5 dB sought.
+    longer = dict(samples=2**15, signal_bin=79, states=4)
+    draws = loop.random_trip_draws(draws=20)
+    sigma = loop.random_trip_sigma_v(draws=draws, steps=6, **longer)
+    assert 1e-3 < sigma < 10e-3
+    assert np.percentile(loop.random_trip_losses_db(sigma, draws, **longer), 90) < 0.5
+    assert np.percentile(loop.random_trip_losses_db(2 * sigma, draws, **longer), 90) > 0.5
+
+
+def test_random_trip_of_zero_sigma_costs_nothing():
+    assert not np.any(loop.random_trip_losses_db(0.0, loop.random_trip_draws(draws=10), **SHORT))
+
+
+@pytest.mark.parametrize("sigma", [-1e-3, np.nan, np.inf])
+def test_random_trip_rejects_bad_sigma(sigma):
+    with pytest.raises(ValueError):
+        loop.random_trip_losses_db(sigma, loop.random_trip_draws(draws=10), **SHORT)
+
+
+def test_random_trip_sigma_needs_draws_and_a_bracket():
+    with pytest.raises(ValueError):
+        loop.random_trip_sigma_v(draws=loop.random_trip_draws(draws=5), **SHORT)
+    with pytest.raises(ValueError):
+        loop.random_trip_sigma_v(draws=loop.random_trip_draws(draws=10), high=1e-5, steps=2, **SHORT)
+
+
+def test_random_trip_draws_are_seeded():
+    assert np.array_equal(loop.random_trip_draws(draws=10), loop.random_trip_draws(draws=10))
+    assert loop.random_trip_draws(draws=10).shape == (10, 7)
+
+
 # INPUT OFFSET
 
 @pytest.mark.parametrize("offset", [2e-3, -1e-3])
