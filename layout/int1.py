@@ -64,6 +64,7 @@ TRACK = 0.8  # channel track pitch
 WIRE = 0.3  # M3 track and M4 trunk width
 STUB = 0.26  # M2 stub width
 MARGIN = 1.2  # row edge to the first track
+BANK_PITCH = 1.2  # trunk pitch; at the track pitch, neighbouring full-height trunks couple about 40 fF
 
 
 class Device:
@@ -282,14 +283,17 @@ class Row:
         return x
 
 
-# Track order in the array channels. Each summing node sits between its own output and the other
-# summing node, so that SUMP and SUMN see the same neighbours.
-RANK = {"VSS": 0, "OUTP": 1, "SUMP": 2, "SUMN": 3, "OUTN": 4}
+# Track order ahead of the left edges. Each summing node sits between its own output and the other
+# summing node, so that SUMP and SUMN see the same neighbours; the ranks come before the left edges
+# because the two sides' trunks end the array tracks at different x. TESTB has no twin on the N
+# side, so it takes the last track and leaves every other track where its twin is.
+RANK = {"VSS": 0, "OUTP": 1, "SUMP": 2, "SUMN": 3, "OUTN": 4, "TESTB": 9}
+UNRANKED = 5
 
 
 def _pack(spans, first=()):
-    """Left-edge packing of {net: (left, right)} into tracks; nets in first go first."""
-    order = sorted(spans, key=lambda net: (net not in first, spans[net][0], RANK.get(net, len(RANK)), net))
+    """Left-edge packing of {net: (left, right)} into tracks; nets in first go first, then by RANK."""
+    order = sorted(spans, key=lambda net: (net not in first, RANK.get(net, UNRANKED), spans[net][0], net))
     ends, tracks = [], {}
     for net in order:
         left, right = spans[net]
@@ -303,18 +307,32 @@ def _pack(spans, first=()):
     return tracks, len(ends)
 
 
-def build(kit, cell, rows, ports, trunk_x=None, first=(), full_width=(), lock_pitch=None):
+def build(kit, cell, rows, ports, bank=(), pairs=(), one_trunk=(), centre_x=None, first=(), full_width=(), lock_pitch=None):
     """Place rows bottom to top with a routing channel below, between and above them.
     Each channel keeps the 'up' terminals of the row below and the 'down' terminals of the row above
-    in two halves, one M3 track per net and half. Nets in several halves join on M4 trunks at the right,
-    or at trunk_x[net]; 'direct' terminals run on M4 straight to their net's trunk."""
+    in two halves, one M3 track per net and half. Nets in several halves join on M4 trunks at the right
+    edge, in the order of bank from the cell outward; 'direct' terminals run on M4 straight to their
+    net's trunk. With centre_x the upper half of the cell is the lower half turned about that x and the
+    cell's middle: the first net of each pair keeps its trunk at the right, the second at the left in
+    the mirrored place, and a net of both halves without a twin gets one trunk on each side unless it is
+    in one_trunk."""
     db, layout = kit.db, kit.layout
-    trunk_x = dict(trunk_x or {})
     extents = [[device.extent(layout).moved(x, 0) for device, x in row.devices] for row in rows]
     bottoms = [min(extent.bottom for extent in row) for row in extents]
     tops = [max(extent.top for extent in row) for row in extents]
     right_edge = max(extent.right for row in extents for extent in row)
     left_edge = min(extent.left for row in extents for extent in row)
+    last = len(rows)
+    mirror = centre_x is not None
+    twin = {}
+    for positive, negative in pairs:
+        twin[positive], twin[negative] = negative, positive
+
+    def in_upper_half(key):
+        return mirror and key[0] > last - key[0]
+
+    def twin_key(key):
+        return last - key[0], 1 - key[1]
 
     # TERMINALS BY HALF-CHANNEL
     halves = defaultdict(lambda: defaultdict(list))  # (channel, 0 lower / 1 upper) -> net -> [x]
@@ -328,27 +346,73 @@ def build(kit, cell, rows, ports, trunk_x=None, first=(), full_width=(), lock_pi
                     halves[index, 1][net].append(x + tx)
                 else:
                     directs[net].append((index, x + tx, ty))
-    count = defaultdict(int)
-    for nets in halves.values():
+
+    # TRUNKS
+    count, found_in = defaultdict(int), defaultdict(set)
+    for key, nets in halves.items():
         for net in nets:
             count[net] += 1
-    pool = [net for net in sorted(count) if count[net] > 1 and net not in trunk_x and net not in directs]
-    for index, net in enumerate(pool):
-        trunk_x[net] = right_edge + 2.0 + index * TRACK
+            found_in[net].add(in_upper_half(key))
+    trunked = [net for net in count if count[net] > 1 and net not in directs]
+    positives = {positive for positive, _ in pairs}
+    right_side = [net for net in trunked if net in positives or (net not in twin and False in found_in[net])]
+    left_side = [net for net in trunked if net not in positives and
+                 (net in twin or (True in found_in[net] and (net not in one_trunk or False not in found_in[net])))]
+    rank = {net: index for index, net in enumerate(bank)}
+    reach = max(right_edge - centre_x, centre_x - left_edge) if mirror else right_edge
+    origin = centre_x if mirror else 0.0
+    trunk_x = defaultdict(list)
+    right_order = sorted(right_side, key=lambda net: (rank.get(net, len(rank)), net))
+    for index, net in enumerate(right_order):
+        trunk_x[net].append(origin + reach + 2.0 + index * BANK_PITCH)
+    spare = len(right_order)
+    for net in sorted(left_side, key=lambda net: (rank.get(twin.get(net, net), len(rank)), net)):
+        partner = twin.get(net, net)
+        if partner in right_side:
+            trunk_x[net].append(2 * centre_x - trunk_x[partner][0])
+        else:
+            trunk_x[net].append(origin - reach - 2.0 - spare * BANK_PITCH)
+            spare += 1
     for net, found in directs.items():
-        trunk_x.setdefault(net, found[0][1])
+        trunk_x.setdefault(net, [found[0][1]])
+
+    # A net with a trunk on each side joins the two in one lower half-channel, the one whose
+    # terminals reach furthest left, and in its mirror image; its other tracks stop at the trunk
+    # of their own side.
+    links = {}
+    for key, nets in sorted(halves.items()):
+        for net, xs in nets.items():
+            if len(trunk_x.get(net, [])) == 2 and not in_upper_half(key):
+                if net not in links or min(xs) < links[net][0]:
+                    links[net] = (min(xs), key)
+
+    def reached(key, net):
+        found = trunk_x.get(net, [])
+        if len(found) < 2 or key in (links[net][1], twin_key(links[net][1])):
+            return found
+        return found[1:] if in_upper_half(key) else found[:1]
 
     # TRACKS
+    # An upper half-channel is packed as its lower twin would be, in mirrored x and twin names,
+    # so that the two come out as mirror images.
     tracks, sizes = {}, {}
     for key, nets in halves.items():
         spans = {}
         for net, xs in nets.items():
-            xs = xs + ([trunk_x[net]] if net in trunk_x else [])
+            xs = xs + reached(key, net)
             if key[0] in full_width:
                 xs = xs + list(full_width[key[0]])
             spans[net] = (min(xs) - 0.3, max(xs) + 0.3)
-        tracks[key], sizes[key] = _pack(spans, first)
-        tracks[key] = {net: (index, spans[net]) for net, index in tracks[key].items()}
+        if in_upper_half(key):
+            flipped = {twin.get(net, net): (2 * centre_x - right, 2 * centre_x - left) for net, (left, right) in spans.items()}
+            packed, sizes[key] = _pack(flipped, first)
+            packed = {net: packed[twin.get(net, net)] for net in spans}
+        else:
+            packed, sizes[key] = _pack(spans, first)
+        tracks[key] = {net: (index, spans[net]) for net, index in packed.items()}
+    if mirror:
+        for key in list(sizes):
+            sizes[key] = sizes[twin_key(key)] = max(sizes[key], sizes.get(twin_key(key), 0))
 
     # ROW HEIGHTS
     ys, channel_bottom, top_so_far = [], {}, None
@@ -367,7 +431,6 @@ def build(kit, cell, rows, ports, trunk_x=None, first=(), full_width=(), lock_pi
                 y = locked
         ys.append(y)
         top_so_far = y + tops[index]
-    last = len(rows)
     channel_bottom[last] = top_so_far
 
     def track_y(key, index):
@@ -402,7 +465,7 @@ def build(kit, cell, rows, ports, trunk_x=None, first=(), full_width=(), lock_pi
         for device, x in row.devices:
             for net, tx, ty, side in device.terminals:
                 if side == "direct":
-                    levels[net].append(ys[index] + ty)
+                    levels[net, trunk_x[net][0]].append(ys[index] + ty)
                     continue
                 key = (index + 1, 0) if side == "up" else (index, 1)
                 level = track_y(key, tracks[key][net][0])
@@ -415,12 +478,10 @@ def build(kit, cell, rows, ports, trunk_x=None, first=(), full_width=(), lock_pi
             level = track_y(key, index)
             put("Metal3", left, level - WIRE / 2, right, level + WIRE / 2)
             labelled.setdefault(net, ("Metal3", left + 0.3, level))
-            if net in trunk_x:
-                levels[net].append(level)
-                x = trunk_x[net]
+            for x in reached(key, net):
+                levels[net, x].append(level)
                 put("Via3", x - 0.095, level - 0.095, x + 0.095, level + 0.095)
-    for net, found in levels.items():
-        x = trunk_x[net]
+    for (net, x), found in levels.items():
         put("Metal4", x - WIRE / 2, min(found) - 0.2, x + WIRE / 2, max(found) + 0.2)
 
     # PORT LABELS
@@ -433,6 +494,11 @@ def build(kit, cell, rows, ports, trunk_x=None, first=(), full_width=(), lock_pi
 
 
 # OTA1
+
+# Trunks from the cell outward: the shared nets, then each P net and its N twin in mirrored places.
+OTA1_BANK = ["VSS", "VDDA", "CMFB", "VBN", "tail", "sense", "sinkp", "zp", "INP", "x1", "OUTP",
+             "OUTN", "x2", "INN", "zn", "sinkn"]
+
 
 def ota1(kit, layout):
     cell = layout.create_cell("ota1").cell_index()
@@ -475,13 +541,16 @@ def ota1(kit, layout):
         rows.append(row)
 
     # LOADS: two rows ABBA and BAAB with dummies, second stage beside
+    # XM6 is turned so that the two output devices face each other across the channel between
+    # the load rows, and neither output runs along the other side's gate.
     for name, order, second in (("load0", "ABBA", ("XM5", "OUTP", "x1")), ("load1", "BAAB", ("XM6", "OUTN", "x2"))):
         row = Row(name, well="VDDA")
         parts = [dummy_p(f"D{name}0", 12, 2, 2)]
         for n, side in enumerate(order):
             parts.append(pmos(f"XM{3 if side == 'A' else 4}_{name}{n}", 12, 2, 2, "x1" if side == "A" else "x2", "sense", "VDDA"))
         parts.append(dummy_p(f"D{name}1", 12, 2, 2))
-        parts.append(pmos(second[0], 130, 1, 13, second[1], second[2], "VDDA"))
+        output = pmos(second[0], 130, 1, 13, second[1], second[2], "VDDA")
+        parts.append(output.rotated(layout) if name == "load1" else output)
         row.pack(parts, 0, layout=layout, taps=(kit, "VDDA", 6.0, True))
         rows.append(row)
 
@@ -498,11 +567,29 @@ def ota1(kit, layout):
     row.pack(parts, 0, gap=3.0, layout=layout)
     rows.append(row)
 
-    build(kit, cell, rows, ["INP", "INN", "OUTP", "OUTN", "CMFB", "VBN", "VDDA", "VSS"])
+    build(kit, cell, rows, ["INP", "INN", "OUTP", "OUTN", "CMFB", "VBN", "VDDA", "VSS"], bank=OTA1_BANK)
     return cell
 
 
 # INT1_SC
+
+# P-side nets with their N-side twins. X2N feeds the P-side resonator and X2P the N side.
+INT1_TWINS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("TPP", "TPN"), ("VINP", "VINN"), ("X2N", "X2P"),
+              ("GBP", "GBN"), ("CRPC", "CRNC"), ("CRPO", "CRNO")] + \
+             [(f"BPP{k}", f"BPN{k}") for k in range(7)] + [(f"UPB{k}", f"DNB{k}") for k in range(7)] + \
+             [(f"DN{k}", f"UP{k}") for k in range(7)]
+
+# Right-hand trunks from the array outward; the left-hand bank is its mirror image with the N twins.
+# The summing node sits between its own output and top plate, with the clocks well away from both.
+# CMFB is outermost, beside the short TESTB trunk, to keep its load down.
+INT1_BANK = ["OUTP", "SUMP", "TPP", "VINP", "X2N", "CRPO", "CRPC", "VSS", "VCM", "VREFP", "VREFN", "VDDA",
+             "ENI", "ENIB", "ENT", "ENTB", "P1D", "P1DB", "P2D", "P2DB", "VCMI", "VBN", "TEST", "P1", "P1B", "P2",
+             "P2B", "TESTB", "CMFB"]
+
+# Shared nets of the top-plate and CMFB rows only, far from the array: a second full-height
+# trunk would more than double their load, so they keep one trunk at the right.
+INT1_ONE_TRUNK = {"VCMI", "CMFB", "VBN", "TEST", "P1", "P1B", "P2", "P2B"}
+
 
 def int1_sc(kit, layout):
     cell = layout.create_cell("int1_sc").cell_index()
@@ -516,47 +603,48 @@ def int1_sc(kit, layout):
     def pmos(name, w, l, d, g, s, fingers=1):
         return mos(kit, name, "pmos", w, l, fingers, d, g, s)
 
-    def mirrored(row_p, row_n, make, nets_p, nets_n):
-        """Place a device on the P side at its x, and its N twin turned about the array centre."""
-        device_p, x = make(*nets_p)
-        row_p.add(device_p, x)
-        extent = device_p.extent(layout)
-        device_n = make(*nets_n)[0].rotated(layout)
-        turned = device_n.extent(layout)
-        row_n.add(device_n, 2 * centre_x - (x + extent.right) - turned.left)
+    # Each N row is planned at the P row's places with the N nets, then turned about the array centre.
+    def turn(row):
+        row.devices = [(device.rotated(layout, (0, 0)), 2 * centre_x - x) for device, x in row.devices]
 
     # UNIT SWITCHES, in the column of their unit
-    pmos_p, pmos_n = Row("switch_pmos_p", well="VDDA"), Row("switch_pmos_n", well="VDDA")
-    nmos_p, nmos_n = Row("switch_nmos_p"), Row("switch_nmos_n")
-    for k in range(8):
-        base = left[k + 1]
-        for row_p, row_n, well in ((pmos_p, pmos_n, True), (nmos_p, nmos_n, False)):
-            net = "VDDA" if well else "VSS"
-            mirrored(row_p, row_n, lambda n: (tap(kit, f"tap{k}", n, 6.0, well), base + 1.0), (net,), (net,))
-        if k == 7:
-            mirrored(pmos_p, pmos_n, lambda b, x2: (pmos(f"MGX{b}p", 6, 0.5, b, "P1DB", x2), base + 4.0), ("GBP", "X2N"), ("GBN", "X2P"))
-            mirrored(pmos_p, pmos_n, lambda b: (pmos(f"MGM{b}p", 6, 0.5, b, "P2DB", "VCM"), base + 7.0), ("GBP",), ("GBN",))
-            mirrored(nmos_p, nmos_n, lambda b, x2: (nmos(f"MGX{b}n", 6, 0.5, b, "P1D", x2), base + 4.0), ("GBP", "X2N"), ("GBN", "X2P"))
-            mirrored(nmos_p, nmos_n, lambda b: (nmos(f"MGM{b}n", 6, 0.5, b, "P2D", "VCM"), base + 7.0), ("GBP",), ("GBN",))
-            continue
-        nets_p = (f"BPP{k}", "VINP", f"UPB{k}", f"DN{k}")
-        nets_n = (f"BPN{k}", "VINN", f"DNB{k}", f"UP{k}")
-        mirrored(pmos_p, pmos_n, lambda b, v, up, dn: (pmos(f"MI{b}p", 6, 0.5, b, "ENIB", v), base + 4.0), nets_p, nets_n)
-        mirrored(pmos_p, pmos_n, lambda b, v, up, dn: (pmos(f"MC{b}p", 6, 0.5, b, "ENTB", "VCM"), base + 7.0), nets_p, nets_n)
-        mirrored(pmos_p, pmos_n, lambda b, v, up, dn: (pmos(f"MR{b}p", 4, 0.13, b, up, "VREFP"), base + 10.0), nets_p, nets_n)
-        mirrored(nmos_p, nmos_n, lambda b, v, up, dn: (nmos(f"MI{b}n", 6, 0.5, b, "ENI", v), base + 4.0), nets_p, nets_n)
-        mirrored(nmos_p, nmos_n, lambda b, v, up, dn: (nmos(f"MC{b}n", 6, 0.5, b, "ENT", "VCM"), base + 7.0), nets_p, nets_n)
-        mirrored(nmos_p, nmos_n, lambda b, v, up, dn: (nmos(f"MR{b}n", 2, 0.13, b, dn, "VREFN"), base + 10.0), nets_p, nets_n)
+    switch_pmos = {side: Row(f"switch_pmos_{side}", well="VDDA") for side in "PN"}
+    switch_nmos = {side: Row(f"switch_nmos_{side}") for side in "PN"}
+    for side in "PN":
+        pmos_row, nmos_row = switch_pmos[side], switch_nmos[side]
+        for k in range(8):
+            base = left[k + 1]
+            pmos_row.add(tap(kit, f"tap{side}{k}p", "VDDA", 6.0, True), base + 1.0)
+            nmos_row.add(tap(kit, f"tap{side}{k}n", "VSS", 6.0, False), base + 1.0)
+            if k == 7:
+                plate, x2 = f"GB{side}", {"P": "X2N", "N": "X2P"}[side]
+                pmos_row.add(pmos(f"MGX{side}p", 6, 0.5, plate, "P1DB", x2), base + 4.0)
+                pmos_row.add(pmos(f"MGM{side}p", 6, 0.5, plate, "P2DB", "VCM"), base + 7.0)
+                nmos_row.add(nmos(f"MGX{side}n", 6, 0.5, plate, "P1D", x2), base + 4.0)
+                nmos_row.add(nmos(f"MGM{side}n", 6, 0.5, plate, "P2D", "VCM"), base + 7.0)
+                continue
+            plate, vin = f"BP{side}{k}", f"VIN{side}"
+            up, dn = (f"UPB{k}", f"DN{k}") if side == "P" else (f"DNB{k}", f"UP{k}")
+            pmos_row.add(pmos(f"MI{plate}p", 6, 0.5, plate, "ENIB", vin), base + 4.0)
+            pmos_row.add(pmos(f"MC{plate}p", 6, 0.5, plate, "ENTB", "VCM"), base + 7.0)
+            pmos_row.add(pmos(f"MR{plate}p", 4, 0.13, plate, up, "VREFP"), base + 10.0)
+            nmos_row.add(nmos(f"MI{plate}n", 6, 0.5, plate, "ENI", vin), base + 4.0)
+            nmos_row.add(nmos(f"MC{plate}n", 6, 0.5, plate, "ENT", "VCM"), base + 7.0)
+            nmos_row.add(nmos(f"MR{plate}n", 2, 0.13, plate, dn, "VREFN"), base + 10.0)
 
     # TOP-PLATE SWITCHES, in a well at VCMI
-    top_p, top_n = Row("top_plate_p", well="VCMI"), Row("top_plate_n", well="VCMI")
-    # These rows end at the right edge of the array, next to the trunks, to keep the summing nodes short.
+    # These rows end at the right edge of the array (the left edge on the N side), next to the
+    # trunks, to keep the summing nodes short.
+    top = {side: Row(f"top_plate_{side}", well="VCMI") for side in "PN"}
     right = left[COLUMNS - 1] + UNIT
-    for row, plate, summing in ((top_p, "TPP", "SUMP"), (top_n, "TPN", "SUMN")):
-        row.pack([pmos(f"MTC{plate}", 40, 0.13, plate, "P1B", "VCMI", 4), pmos(f"MTS{plate}", 40, 0.13, plate, "P2B", summing, 4)],
-                 right, gap=2.0, layout=layout, taps=(kit, "VCMI", 10.0, True), flush=True)
+    for side in "PN":
+        plate, summing = f"TP{side}", f"SUM{side}"
+        top[side].pack([pmos(f"MTC{plate}", 40, 0.13, plate, "P1B", "VCMI", 4), pmos(f"MTS{plate}", 40, 0.13, plate, "P2B", summing, 4)],
+                       right, gap=2.0, layout=layout, taps=(kit, "VCMI", 10.0, True), flush=True)
 
-    # CMFB, AND THE TEST DECODE ON THE P SIDE
+    # CMFB AND THE TEST DECODE
+    # The ENI half of the decode sits on the P side and the ENT half on the N side, in the same
+    # places; the TESTB inverter stands outside the P side's run, next to its first tie.
     cmfb_pmos = {side: Row(f"cmfb_pmos_{side}", well="VDDA") for side in "PN"}
     cmfb_nmos = {side: Row(f"cmfb_nmos_{side}") for side in "PN"}
     cmfb_caps = {side: Row(f"cmfb_caps_{side}") for side in "PN"}
@@ -569,22 +657,19 @@ def int1_sc(kit, layout):
                              right, layout=layout, taps=(kit, "VSS", 6.0, False), flush=True)
         cmfb_caps[side].pack([capacitor(kit, f"XCR{side}", 8.16, hold, sample), capacitor(kit, f"XCS{side}", 11.55, "CMFB", out)],
                              right, gap=4.0, layout=layout, flush=True)
-    decode_pmos = [pmos("MT2", 2, 0.13, "TESTB", "TEST", "VDDA"),
-                   pmos("MENI3", 4, 0.13, "ENIB", "P1D", "VDDA"), pmos("MENI4", 4, 0.13, "ENIB", "TESTB", "VDDA"),
-                   pmos("MENI6", 12, 0.13, "ENI", "ENIB", "VDDA"),
-                   pmos("MENT3", 4, 0.13, "ENTB", "P1D", "VDDA"), pmos("MENT4", 4, 0.13, "ENTB", "TEST", "VDDA"),
-                   pmos("MENT6", 12, 0.13, "ENT", "ENTB", "VDDA")]
-    decode_nmos = [nmos("MT1", 1, 0.13, "TESTB", "TEST", "VSS"),
-                   nmos("MENI1", 4, 0.13, "ENIB", "P1D", "ENIX"), nmos("MENI2", 4, 0.13, "ENIX", "TESTB", "VSS"),
-                   nmos("MENI5", 6, 0.13, "ENI", "ENIB", "VSS"),
-                   nmos("MENT1", 4, 0.13, "ENTB", "P1D", "ENTX"), nmos("MENT2", 4, 0.13, "ENTX", "TEST", "VSS"),
-                   nmos("MENT5", 6, 0.13, "ENT", "ENTB", "VSS")]
-    start = left[1]
-    cmfb_pmos["P"].pack(decode_pmos, start, layout=layout, taps=(kit, "VDDA", 6.0, True))
-    cmfb_nmos["P"].pack(decode_nmos, start, layout=layout, taps=(kit, "VSS", 6.0, False))
-    for side in "N":
-        for row in (cmfb_pmos[side], cmfb_nmos[side], cmfb_caps[side], top_n):
-            row.devices = [(device.rotated(layout), x) for device, x in row.devices]
+    for side, word, select in (("P", "ENI", "TESTB"), ("N", "ENT", "TEST")):
+        inverted, middle = f"{word}B", f"{word}X"
+        decode_pmos = [pmos(f"M{word}3", 4, 0.13, inverted, "P1D", "VDDA"), pmos(f"M{word}4", 4, 0.13, inverted, select, "VDDA"),
+                       pmos(f"M{word}6", 12, 0.13, word, inverted, "VDDA")]
+        decode_nmos = [nmos(f"M{word}1", 4, 0.13, inverted, "P1D", middle), nmos(f"M{word}2", 4, 0.13, middle, select, "VSS"),
+                       nmos(f"M{word}5", 6, 0.13, word, inverted, "VSS")]
+        if side == "P":
+            cmfb_pmos[side].pack([pmos("MT2", 2, 0.13, "TESTB", "TEST", "VDDA")], left[1] - 1.0, layout=layout, flush=True)
+            cmfb_nmos[side].pack([nmos("MT1", 1, 0.13, "TESTB", "TEST", "VSS")], left[1] - 1.0, layout=layout, flush=True)
+        cmfb_pmos[side].pack(decode_pmos, left[1], layout=layout, taps=(kit, "VDDA", 6.0, True))
+        cmfb_nmos[side].pack(decode_nmos, left[1], layout=layout, taps=(kit, "VSS", 6.0, False))
+    for row in (switch_pmos["N"], switch_nmos["N"], top["N"], cmfb_pmos["N"], cmfb_nmos["N"], cmfb_caps["N"]):
+        turn(row)
 
     # CAPACITOR ARRAY
     array = []
@@ -608,8 +693,9 @@ def int1_sc(kit, layout):
             row.add(device.shifted(offset, offset), left[column])
         array.append(row)
 
-    rows = [cmfb_caps["P"], cmfb_nmos["P"], cmfb_pmos["P"], top_p, nmos_p, pmos_p] + array + \
-           [pmos_n, nmos_n, top_n, cmfb_pmos["N"], cmfb_nmos["N"], cmfb_caps["N"]]
+    lower = [cmfb_caps["P"], cmfb_nmos["P"], cmfb_pmos["P"], top["P"], switch_nmos["P"], switch_pmos["P"]]
+    upper = [switch_pmos["N"], switch_nmos["N"], top["N"], cmfb_pmos["N"], cmfb_nmos["N"], cmfb_caps["N"]]
+    rows = lower + array + upper
     first_array = rows.index(array[0])
     ports = ["VINP", "VINN", "VCM", "VCMI", "VREFP", "VREFN", "X2P", "X2N", "SUMP", "SUMN", "OUTP", "OUTN", "CMFB", "VBN",
              "TEST", "P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB"] + \
@@ -617,7 +703,8 @@ def int1_sc(kit, layout):
     span = (left[0] - 2.0, left[COLUMNS - 1] + UNIT + 2.0)
     full = {index: span for index in range(first_array, first_array + ROWS + 1)}
     first = [f"BP{side}{k}" for side in "PN" for k in range(7)] + ["GBP", "GBN"]
-    ys, _ = build(kit, cell, rows, ports, first=first, full_width=full, lock_pitch=PITCH_Y)
+    ys, _ = build(kit, cell, rows, ports, bank=INT1_BANK, pairs=INT1_TWINS, one_trunk=INT1_ONE_TRUNK, centre_x=centre_x, first=first,
+                  full_width=full, lock_pitch=PITCH_Y)
 
     # ARRAY CENTRE TO THE ORIGIN
     centre_y = ys[first_array] + (ROWS - 1) / 2 * PITCH_Y + UNIT / 2
