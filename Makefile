@@ -3,8 +3,8 @@ CONFIG = signoff/ricta.toml
 
 .PHONY: check test signoff pending sdm sdm_inputs sdm_inputs_dc sdm_inputs_sine loop model logic flow plots corners layout crossings probe notes_tables
 
-# project tests, the pending list, then the whole sign-off
-check: test pending layout signoff
+# layout first, because the symmetry tests read its extraction
+check: layout test pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests

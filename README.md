@@ -211,7 +211,7 @@ bitstream mean of cycles 10 to 29 to be within 5 % of FS of zero.
 | What | Command |
 |---|---|
 | run the modulator at tt on transistors and print its figures | `make sdm` |
-| run the project's tests, print the pending list, draw the layout and run both sign-off configurations | `make check` (this is what CI runs) |
+| draw and extract the layout, run the project's tests, print the pending list and run both sign-off configurations | `make check` (this is what CI runs) |
 | the loop script: coefficients, peaks, SQNR and the DAC mismatch sweep | `make loop` |
 | the modulator at DC inputs to 0.75 FS of both signs and at sines, every corner, outside CI (results in `doc/sdm-inputs/`) | `make sdm_inputs` |
 | one bench at every corner | `make corners BENCH=ota1_loop` |
