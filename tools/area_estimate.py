@@ -14,7 +14,7 @@ MIM_MARGIN_UM = 1.2                           # plate enclosure and spacing
 RESISTOR_MARGIN_UM = 1.0                      # heads and contacts
 
 # DRAWN CELLS
-DRAWN_UM2 = {"ota1": 27969, "int1_sc": 126560}
+DRAWN_UM2 = {"ota1": 28600, "int1_sc": 144730}
 
 # UNDRAWN BLOCKS AND THEIR COUNT IN THE MODULATOR
 UNDRAWN = {"ota2": 1, "int2_sc": 1, "comparator": 7, "ladder": 1, "bias": 1, "clkgen": 1, "dacdrv": 2}

@@ -191,10 +191,12 @@ switches at VCMI are PMOS with the well tied to VCMI.
 
 ## Layout
 
-`layout/int1.py` draws ota1 (195 x 143 um, 27,969 um2) and int1_sc (249 x 507 um,
-126,560 um2) with the kit's PCells; `make layout` writes the GDS to `build/layout/`. The
+`layout/int1.py` draws ota1 (200 x 143 um, 28,600 um2) and int1_sc (278 x 520 um,
+144,730 um2) with the kit's PCells; `make layout` writes the GDS to `build/layout/`. The
 sampling, DAC, integrating and resonator capacitors form one 10 x 9 common-centroid array with
-a ring of dummies, and each index's P and N units are point-symmetric about its centre. The
+a ring of dummies, and each index's P and N units are point-symmetric about its centre. The N
+rows and their trunks are the P rows and trunks turned about the same centre
+(doc/notes/layout-p-n-symmetry.md). The
 input pair and loads of ota1 are common-centroid with dummies. The areas are from
 `signoff run signoff/int1.toml`.
 

@@ -98,13 +98,13 @@ The analog supply current, VDDA with the IBIAS and VREFP currents, is 210.2 uA a
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| ota1 | 27,969 | drawn, `signoff run signoff/int1.toml` |
-| int1_sc (sampling, DAC and integrating capacitors, switches, CMFB) | 126,560 | drawn, `signoff run signoff/int1.toml` |
-| ota2, int2_sc, 7 comparators, ladder with its reference decoupling, bias, clkgen, 2 dacdrv | 129,450 | estimated |
+| ota1 | 28,600 | drawn, `signoff run signoff/int1.toml` |
+| int1_sc (sampling, DAC and integrating capacitors, switches, CMFB) | 144,730 | drawn, `signoff run signoff/int1.toml` |
+| ota2, int2_sc, 7 comparators, ladder with its reference decoupling, bias, clkgen, 2 dacdrv | 145,199 | estimated |
 | ricta_ctrl | 42,302 (17,317 of cells) | routed die of the stock OpenROAD flow, `logic_flow` bench |
-| total | 326,281 | |
+| total | 360,831 | |
 
-The undrawn blocks are estimated by `tools/area_estimate.py` from their devices: the gate area of each MOS with 0.6 um of diffusion on each side, each MIM with 1.2 um of margin and each resistor with 1 um of head at each end, times the ratio of drawn area to the same device area in the drawn int1 (4.89). The ladder's two 10 pF reference decoupling capacitors make 69,000 um2 of the estimate. No other block has been drawn, so the estimate carries the drawn int1's share of routing, dummies and wells.
+The undrawn blocks are estimated by `tools/area_estimate.py` from their devices: the gate area of each MOS with 0.6 um of diffusion on each side, each MIM with 1.2 um of margin and each resistor with 1 um of head at each end, times the ratio of drawn area to the same device area in the drawn int1 (5.48). The ladder's two 10 pF reference decoupling capacitors make about 77,000 um2 of the estimate. No other block has been drawn, so the estimate carries the drawn int1's share of routing, dummies and wells.
 
 ## Curves
 
