@@ -227,3 +227,21 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        sampled term moves 2 % or more from 1 GHz to 10 GHz (it moved 0.6 to
        1.1 %); ``tests/test_noise_terms.py``;
        ``doc/notes/noise-converged.md``.
+   * - DR21
+     - The N rows of the drawn int1_sc were turned in place rather than about the
+       array centre, and all trunks shared one bank in alphabetical order. OUTP
+       carried 477 fF against 400 fF on OUTN, X2P 16.9 fF to VCM against 0.2 fF
+       on X2N, and SUMN ran beside P2DB (25.9 fF against 2.1 fF on SUMP), about
+       31 fC on SUMN at each P2D edge. In ota1 OUTP coupled 30.9 fF to x2
+       against 12.0 fF from OUTN to x1.
+     - medium
+     - Every N row is its P row turned by 180 degrees about the array centre,
+       with the N trunks at the left in the mirrored places of the P trunks and
+       the upper channels packed as mirror images of the lower ones. The test
+       decode is split between the two sides. The summing nodes couple under
+       0.04 fF to P2D and P2DB. One int1_sc comparison of 433 (CRPC total, 18.1
+       against 16.0 fF) and 11 of 59 in ota1 remain outside 5 % or 2 fF
+       (extracted, ``make layout`` at commit 4c54341).
+     - ``tests/test_layout_symmetry.py`` on ``build/extracted`` with its listed
+       misses; ``signoff run signoff/int1.toml`` (DRC, LVS);
+       ``doc/notes/layout-p-n-symmetry.md``.
