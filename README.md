@@ -191,10 +191,12 @@ switches at VCMI are PMOS with the well tied to VCMI.
 
 ## Layout
 
-`layout/int1.py` draws ota1 (195 x 143 um, 27,969 um2) and int1_sc (249 x 507 um,
-126,560 um2) with the kit's PCells; `make layout` writes the GDS to `build/layout/`. The
+`layout/int1.py` draws ota1 (200 x 143 um, 28,600 um2) and int1_sc (278 x 520 um,
+144,730 um2) with the kit's PCells; `make layout` writes the GDS to `build/layout/`. The
 sampling, DAC, integrating and resonator capacitors form one 10 x 9 common-centroid array with
-a ring of dummies, and each index's P and N units are point-symmetric about its centre. The
+a ring of dummies, and each index's P and N units are point-symmetric about its centre. The N
+rows and their trunks are the P rows and trunks turned about the same centre
+(doc/notes/layout-p-n-symmetry.md). The
 input pair and loads of ota1 are common-centroid with dummies. The areas are from
 `signoff run signoff/int1.toml`.
 
@@ -211,7 +213,7 @@ bitstream mean of cycles 10 to 29 to be within 5 % of FS of zero.
 | What | Command |
 |---|---|
 | run the modulator at tt on transistors and print its figures | `make sdm` |
-| run the project's tests, print the pending list, draw the layout and run both sign-off configurations | `make check` (this is what CI runs) |
+| draw and extract the layout, run the project's tests, print the pending list and run both sign-off configurations | `make check` (this is what CI runs) |
 | the loop script: coefficients, peaks, SQNR and the DAC mismatch sweep | `make loop` |
 | the modulator at DC inputs to 0.75 FS of both signs and at sines, every corner, outside CI (results in `doc/sdm-inputs/`) | `make sdm_inputs` |
 | one bench at every corner | `make corners BENCH=ota1_loop` |
