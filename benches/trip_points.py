@@ -284,15 +284,23 @@ def main(argv=None):
               " (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)")
         return 1
     try:
-        trips = measure(options.header, options.netlist, options.workdir)
+        figures = error_figures(measure(options.header, options.netlist, options.workdir))
     except TripError as error:
         print("error: %s" % error)
         return 1
-    errors = [1e3 * (trip - nominal(k)) for k, trip in enumerate(trips)]
-    for k, error in enumerate(errors):
-        print("trip%d_mv = %.3f" % (k, error))
-    print("trip_worst_mv = %.3f" % max(abs(error) for error in errors))
+    for name, value in figures.items():
+        print("%s = %.3f" % (name, value))
     return 0
+
+
+def error_figures(trips):
+    """Each trip point's error against its threshold in mV, and the largest of either sign."""
+    if len(trips) != COMPARATORS:
+        raise TripError("%d trip points, not %d" % (len(trips), COMPARATORS))
+    errors = [1e3 * (trip - nominal(k)) for k, trip in enumerate(trips)]
+    figures = {"trip%d_mv" % k: error for k, error in enumerate(errors)}
+    figures["trip_worst_mv"] = max(abs(error) for error in errors)
+    return figures
 
 
 if __name__ == "__main__":

@@ -227,6 +227,26 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        sampled term moves 2 % or more from 1 GHz to 10 GHz (it moved 0.6 to
        1.1 %); ``tests/test_noise_terms.py``;
        ``doc/notes/noise-converged.md``.
+   * - DR20
+     - The dual-pair StrongARM had about 10 mV of offset sigma on x2 against an
+       89 mV quantizer step, and random trip errors of that size cost 1.1 to
+       1.3 dB of SQNR at the median in the loop script. The trip-point limit
+       of 2.70 mV assumed the worst sign pattern, which random offsets seldom
+       take.
+     - medium
+     - Input devices 12u x 1u, latch 8u x 0.5u, degeneration 1u x 60u: 4.1 mV
+       of sigma at tt (schematic, 42 trips). The slower decision fell into
+       the dip of x2 as P1D connects int1's resonator capacitors, so PC now
+       follows P1 and leads P1D by 3 to 5 ns. The loop script derives the
+       row's limit from random errors: 4.02 mV of sigma costs 0.5 dB at the
+       90th percentile of 40 draws, and 21 sampled errors of that sigma stay
+       under 11.29 mV nine times in ten. The outer trip points still move by
+       6 to 9 mV at the slow corners and at fast_cold in the trip-point bench,
+       so the row is not met there.
+     - ``quantizer_trip_mismatch`` (``trip_points``, three samples at every
+       corner, listed in ``signoff/pending``); ``quantizer_check`` rows;
+       the model's ``sndr`` on the sampled trip points;
+       ``tests/test_loop.py``; ``doc/notes/comparator-offset-sizing.md``.
    * - DR21
      - The N rows of the drawn int1_sc were turned in place rather than about the
        array centre, and all trunks shared one bank in alphabetical order. OUTP
@@ -234,7 +254,7 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        on X2N, and SUMN ran beside P2DB (25.9 fF against 2.1 fF on SUMP), about
        31 fC on SUMN at each P2D edge. In ota1 OUTP coupled 30.9 fF to x2
        against 12.0 fF from OUTN to x1.
-     - medium
+     - low
      - Every N row is its P row turned by 180 degrees about the array centre,
        with the N trunks at the left in the mirrored places of the P trunks and
        the upper channels packed as mirror images of the lower ones. The test

@@ -489,3 +489,11 @@ def test_mismatch_rows_carry_the_derived_limits():
     assert rows["int1_cm_mismatch"]["max"] == pytest.approx(
         loop.common_mode_limit_mv(np.abs(x1).max()), abs=0.05)
     assert rows["ota1_offset_mismatch"]["samples"] == rows["int1_cm_mismatch"]["samples"] == 3
+
+
+def test_trip_row_carries_the_random_error_limit():
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "ricta.toml").read_text())
+    row = {row["name"]: row for row in config["spec"]}["quantizer_trip_mismatch"]
+    assert row["samples"] == loop.ROW_SAMPLES
+    assert row["figure"] == "trip_points.trip_worst_mv"
+    assert row["max"] == pytest.approx(1e3 * loop.sampled_trip_limit_v(loop.random_trip_sigma_v()), abs=0.005)

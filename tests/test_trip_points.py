@@ -1,7 +1,7 @@
 import pytest
 
 from trip_points import (BRACKET_V, CODES, COMPARATORS, HALVINGS, QUANTIZER, TripError, code_volts,
-                         comparator_taps, nominal, trips_from_log)
+                         comparator_taps, error_figures, nominal, trips_from_log)
 
 # trip of each comparator against its nominal threshold, volts
 OFFSETS = [0.01234, -0.0071, 0.0, 0.00049, -0.0333, 0.0042, 0.0198]
@@ -93,3 +93,16 @@ def test_quantizer_missing_a_comparator_fails():
     text = "\n".join(line for line in QUANTIZER.read_text().splitlines() if not line.startswith("XC5 "))
     with pytest.raises(TripError, match="comparators"):
         comparator_taps(text)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_takes_either_sign_in_either_order(order):
+    errors = [0.003, -0.005, 0.001, 0.0, -0.002, 0.004, 0.0][::order]
+    figures = error_figures([nominal(k) + error for k, error in enumerate(errors)])
+    assert figures["trip_worst_mv"] == pytest.approx(5.0)
+    assert figures["trip1_mv" if order == 1 else "trip5_mv"] == pytest.approx(-5.0)
+
+
+def test_error_figures_need_seven_trips():
+    with pytest.raises(TripError):
+        error_figures([0.0] * 6)

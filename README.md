@@ -237,7 +237,7 @@ everything that failed stands in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block; `int1`, `int2`, `quantizer` and `ricta_sdm` are wiring only |
-| `benches/` | ngspice decks, one a bench; the commands of the `sdm` and `model` benches, the trip-point and capacitor characterisations they call, and the controller's Icarus testbenches and flow driver |
+| `benches/` | ngspice decks, one a bench; the commands of the `sdm` and `model` benches, the trip-point bench (its own row and the model's trip points), the capacitor characterisation, and the controller's Icarus testbenches and flow driver |
 | `model/` | the loop script (difference equations, quantizer, SNDR), the real-number model `ricta_model.sv` with its runner, and the design values `nominal.params` |
 | `rtl/` | the controller `ricta_ctrl.sv` |
 | `flow/` | the controller's settings for the stock OpenROAD flow |

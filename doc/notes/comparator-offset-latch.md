@@ -78,3 +78,5 @@ With 7.4 mV of sigma, a trip point lies outside its 20 mV window in quantizer_ch
 - The larger latch is not in the comparator. quantizer_check has been run with it at tt only, and not with mismatch.
 - The 4 mV outward error of the outer trip points at tt must be found and cut.
 - The hysteresis test of the note on the output latch has not been repeated.
+
+The comparator now has an 8u x 0.5u latch with larger input pairs, and PC follows P1 (see the note Comparator offset: sizing and the comparator clock).

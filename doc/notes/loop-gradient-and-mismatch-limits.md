@@ -2,7 +2,7 @@
 
 Comparator k always drives unit k, so a systematic difference between DAC units reaches the output unshaped. The int1 array places the P and N units of each index point-symmetric about the array centre, and the Ci and resonator units in the same way. The loop script now checks this placement against a linear gradient and derives the limits for the mismatch rows on the quantizer trip points, the ota1 offset and the int1 output common mode.
 
-All figures below come from the model (the loop script), not from transistors. They were made by `python3 model/loop.py`, which takes about 30 s on one core.
+All figures below come from the model (the loop script), not from transistors. They were made by `python3 model/loop.py`, which takes a few minutes on one core.
 
 ## Seeded runs
 
@@ -35,7 +35,22 @@ The limit is then found by bisection on that pattern between 0 and 20 mV, in 10 
 
 These are from `python3 model/loop.py` with int2 scaled to 7/9 (Ci2 of nine units, thresholds 0.8/9 V apart). With the unscaled loop (thresholds 0.8/7 V apart) the limit was 3.30 mV, so it follows the threshold spacing.
 
-Note that the comparator has an offset sigma of about 7 mV and systematic trip errors of 5 to 8 mV (see the note Quantizer trip points moved by kickback). This row is therefore expected to bind. The limit is conservative for random errors, because random signs seldom line up in this pattern.
+This limit holds a systematic error, which can line up in the costly pattern. Comparator offsets are random and untrimmed, and random signs seldom line up like that, so the mismatch row takes its limit from random errors instead, as below. The worst-pattern limit is still printed beside it.
+
+## Random trip errors
+
+The script draws 40 sets of seven unit-normal trip errors (seed 7) and scales them all by one offset sigma, so every sigma tried sees the same draws. Each set costs some SQNR at 0.75 FS against the ideal loop, eight seeded starts each. The sigma is found by bisection between 0 and 20 mV, in 10 steps, as the largest whose 90th-percentile loss over the 40 sets stays under 0.5 dB.
+
+The trip-point mismatch row runs three samples of the seven comparators, so its figure is the worst of 21 errors. The limit is the value that 21 errors of that sigma stay under nine times in ten, which is 2.807 sigma.
+
+| Figure | Value |
+|---|---|
+| offset sigma at 0.5 dB, 90th percentile of 40 sets | 4.02 mV |
+| loss at that sigma, median / 90th percentile / worst set | 0.250 / 0.475 / 0.807 dB |
+| limit of the trip-point mismatch row, worst of 21 errors | 11.29 mV |
+| worst-pattern limit (`++---++`), for comparison | 2.70 mV |
+
+The row's figure includes the systematic trip error of each comparator as well as its offset, so a systematic error of a few millivolts takes part of the room.
 
 ## ota1 input offset
 

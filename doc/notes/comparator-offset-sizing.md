@@ -1,0 +1,60 @@
+# Comparator offset: sizing and the comparator clock
+
+The comparator now has 12u x 1u input devices, an 8u x 0.5u latch (NMOS and PMOS) and 1u x 60u degeneration resistors, and PC follows P1 instead of P1D. At tt this brought the offset sigma on x2 from 13.7 to 4.1 mV in the trip-point bench, and every quantizer row stays met. The larger devices alone moved the outer trip points outward by up to 17.5 mV, because a slower decision falls into the dip of x2 that int1's resonator capacitors cause when P1D connects them. Taking PC from P1 puts the decision 3 to 7 ns ahead of P1D.
+
+## Offset against size
+
+Each candidate was run in a copy of the project with only the comparator changed (schematic, `signoff sim signoff/ricta.toml trip_points --corner tt --samples 6`). The offset sigma is the spread of the 42 trip errors of six samples of seven comparators, and includes the ladder's mismatch. With 42 values each sigma is uncertain by about 11 %, but the samples draw the same unit-normal numbers for every candidate, so the comparison between candidates is closer than that.
+
+| Input devices | Latch | Resistors | Offset sigma | Worst of 42 |
+|---|---|---|---|---|
+| 3u x 0.4u | 2u x 0.13u | 0.5u x 30u | 13.7 mV (21 values) | 27.4 mV |
+| 3u x 0.4u | 4u x 0.13u | 1u x 60u | 11.4 mV | 25.9 mV |
+| 3u x 0.4u | 4u x 0.4u | 1u x 60u | 9.4 mV | 22.7 mV |
+| 3u x 2u | 4u x 0.4u | 1u x 60u | 9.1 mV | 25.0 mV |
+| 4u x 0.75u | 4u x 0.4u | 1u x 60u | 6.9 mV | 15.5 mV |
+| 6u x 0.5u | 4u x 0.13u | 1u x 60u | 9.3 mV | 20.4 mV |
+| 6u x 0.5u | 8u x 0.13u | 1u x 60u | 8.3 mV | 17.1 mV |
+| 6u x 1u | 4u x 0.4u | 1u x 60u | 5.8 mV | 13.6 mV |
+| 6u x 1u | 4u x 0.4u | 1u x 30u | 6.0 mV | 14.7 mV |
+| 6u x 1u | 8u x 0.5u | 1u x 60u | 5.4 mV | 14.1 mV |
+| 8u x 0.5u | 8u x 0.5u | 1u x 60u | 5.5 mV | 12.0 mV |
+| 8u x 1u | 4u x 0.4u | 1u x 60u | 5.4 mV | 13.2 mV |
+| 8u x 1u | 8u x 0.5u | 1u x 60u | 4.8 mV | 11.5 mV |
+| 12u x 0.5u | 4u x 0.13u | 1u x 60u | 7.9 mV (35 values) | 18.4 mV |
+| 12u x 0.5u | 4u x 0.4u | 1u x 60u | 5.5 mV | 12.5 mV |
+| 12u x 1u | 4u x 0.4u | 1u x 60u | 5.0 mV | 12.5 mV |
+| 12u x 1u | 8u x 0.5u | 1u x 60u | 4.1 mV | 10.6 mV |
+
+Three things follow from the table:
+
+- A minimum-length latch caps the offset near 8 mV whatever the input pairs, because the degeneration limits the gain of the input stage to about 1/R and the latch offset reaches x2 almost undivided.
+- Wider input devices help more than longer ones at the same area (3u x 2u against 6u x 1u), for the same reason: the gain before regeneration follows the width.
+- Halving the degeneration did not help.
+
+## Trip points moved by the resonator load
+
+quantizer_check at fast_cold (schematic, nominal matching, PC from P1D) moved the outer trip points outward by 13 to 17.5 mV with any latch of 4u x 0.4u, including the present 3u x 0.4u input devices. With the 8u x 0.5u latch at tt the pattern was -17.5, -9.5, -6.5, +0.5, +6.5, +9.5, +17.5 mV on comparators 0 to 6, about 6.5 % of each threshold, and the common-mode windows left the bench's 20 mV range. The present latch gave 0.5 to 2 mV at every corner.
+
+A short deck with x2 held at 0.25 V through the bench's 10 kOhm and 0.45 pF showed where it comes from. P1D rose 0.2 to 0.35 ns after PC, and x2 dipped by 2 to 7 % within 0.5 ns of PC and by about 20 % after 1 to 3 ns, as int1's resonator capacitors and their switches joined x2. The minimum-length latch decides in about 1 ns, before most of the dip, and the long latch takes 4 to 8 ns. The gain error is that dip.
+
+x2 is final once P2 has fallen, so the comparators need not wait for P1D. PC is now driven from the node that drives P1, which puts its rise 3.3 ns (fast_cold) to 4.7 ns (tt) ahead of P1D (`clkgen_check`: pc_delay_ns 0.13 ns after P1 at fast_cold). With that clock, quantizer_check gave:
+
+| Comparator | Corner | threshold_error_mv | threshold_cm_error_mv | resolve_ns |
+|---|---|---|---|---|
+| 12u x 0.5u, latch 4u x 0.4u | tt | 0.5 | 9.5 | 4.85 |
+| 12u x 0.5u, latch 4u x 0.4u | fast_cold | 2.0 | 13.0 | 4.69 |
+| 12u x 1u, latch 8u x 0.5u | tt | 4.0 | 9.5 | 8.49 |
+| 12u x 1u, latch 8u x 0.5u | slow_hot | 2.0 | 4.0 | 9.07 |
+| 12u x 1u, latch 8u x 0.5u | slow_cold | 4.0 | 6.5 | 8.56 |
+| 12u x 1u, latch 8u x 0.5u | fast_cold | 6.5 | 17.5 | 8.37 |
+
+The last four rows are the comparator as it now stands (`signoff sim signoff/ricta.toml quantizer_check --samples 0` in a copy of the project with its circuits, schematic, with the breakpoints below at slow_hot, slow_cold and fast_cold). thermometer_errors was 0 in every run. The fast_cold common-mode window is the closest to its 20 mV limit.
+
+## Trip-point row
+
+`signoff sim signoff/ricta.toml trip_points --samples 3` on the same circuits gave worst trips of 10.6 (tt), 15.1 (slow_hot), 13.0 (slow_cold) and 15.0 mV (fast_cold) against the 11.29 mV that the loop script derives for random errors. The random part is near the 4 mV that the limit assumes, but the outer comparators carry a systematic shift at the corners: comparator 0 sits 5 to 15 mV inward at slow_hot and slow_cold in all three samples, and comparators 0 and 6 sit outward at fast_cold. This is the kick of the input devices' gate charge on the x2 lines against that on the taps (see the note on kickback), whose cancellation by the tap capacitors holds near tt only, and it grows with the gate area. The row stays open until that cancellation holds over the corners.
+
+## Runs that stopped
+
+With PC from P1, quantizer_check at fast_cold stopped twice with 'timestep too small', at 35.6 us at node clk (3u x 0.4u input, 4u x 0.4u latch) and at 49.6 us at node xgen.ckb (12u x 1u input), both on the first step into a CLK edge. This is the family of stops found in the whole-modulator run (see the note on the timestep stop), where the kit's PSP without Newton limiting and ngspice's OSDI retry from the last iterate turn one bad solve into a stop. quantizer_check now carries the same breakpoints before every CLK edge and trtol = 1 as the sdm bench.
