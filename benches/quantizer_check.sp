@@ -8,17 +8,6 @@ quantizer trip points and thermometer code
 vdda vdda 0 pwl(0 0 200n {vdd})
 vddd vddd 0 pwl(0 0 200n {vddd})
 vclk clks 0 pulse(0 {vddd} 10n 1n 1n 389.625n 781.25n)
-
-* CLOCK-EDGE STEPS
-* Breakpoints 2, 1, 0.7, 0.2 and 0.1 ns before every CLK edge and trtol = 1 keep the
-* steps short into the edges and through the latch decisions, as in the sdm bench
-* (doc/notes/sdm-timestep-stop.md). With PC taken from P1, runs at fast_cold stopped
-* with 'timestep too small' at xgen.ckb and clk on the first step into a CLK edge.
-vpre1 pre1 0 pulse(0 1 8n 1n 0.5n 0.3n 390.625n)
-rpre1 pre1 0 1meg
-vpre2 pre2 0 pulse(0 1 9.8n 0.1n 10n 10n 390.625n)
-rpre2 pre2 0 1meg
-.option trtol=1
 rclk clks clk 100
 xgen clk p1 p1b p1d p1db p2 p2b p2d p2db pc vddd 0 clkgen
 xl1 p1 0 cap_cmim w=31.6u l=31.6u
@@ -147,7 +136,7 @@ xcxp x2p 0 cap_cmim w=17.32u l=17.32u
 xcxn x2n 0 cap_cmim w=17.32u l=17.32u
 
 * RESONATOR LOAD
-* int1's 28.3 fF resonator capacitors sample the opposite x2 line in P1D, 3 to 7 ns after
+* int1's 28.3 fF resonator capacitors sample the opposite x2 line in P1D, the edge on which
 * PC rises, and return to VCM in P2D. The top plates sit at VCMI in both phases here.
 * VCM follows the x2 common mode, which int2's CMFB sets from it.
 vcm vcm 0 pwl(0.0000n 0.6000000 83412.5000n 0.6000000 83422.5000n 0.5700000 95131.2500n 0.5700000 95141.2500n 0.6300000)

@@ -65,12 +65,9 @@ XMPPDB1 oP1DB e1 VDDD VDDD sg13_lv_pmos w=36u l=0.13u ng=1 as=12.24p ad=12.24p p
 XRPDB1 oP1DB P1DB VSS rppd w=4u l=4.4u b=0
 
 * COMPARATOR CLOCK
-* 0.2 pF of comparator tails, 2.4 kOhm of rppd for the same edge as the phases.
-* PC follows P1, not P1D: x2 is final once P2 has fallen, and P1D connects int1's
-* resonator capacitors to x2, which dips it by several percent just as slow latches
-* decide. Taken from P1D the outer trip points moved outward by 13 to 17 mV at fast_cold.
-XMNPC oPC a1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPPC oPC a1 VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+* 0.2 pF of comparator tails, 2.4 kOhm of rppd for the same edge as the phases
+XMNPC oPC c1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPPC oPC c1 VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XRPC oPC PC VSS rppd w=1u l=9.4u b=0
 
 * PHASE 2 DRIVERS

@@ -2,39 +2,35 @@
 
 * INPUT PAIRS
 * Signal and reference pairs share the regeneration nodes, so the latch trips where
-* INP - INN = REFP - REFN. 12u x 1u per device (1.1 mV of threshold sigma in the kit)
-* with the long latch below gives about 4 mV of offset sigma on x2. The gate charge
-* that these devices draw as PC rises kicks x2 by several percent for about 2 ns;
-* PC leads P1D, so the decision is taken before the resonator load joins x2.
-XMNIP sp INP sip VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMNRN sp REFN srn VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMNIN sn INN sin VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMNRP sn REFP srp VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* INP - INN = REFP - REFN. At 3u x 0.4u the four devices give about 7 mV of offset
+* sigma (3.9 mV um in the kit), an eighth of LSB/2. Larger pairs pull x2 harder when
+* the tail falls, and at 5u x 0.5u that kickback moved the outer trip points by 116 mV.
+XMNIP sp INP sip VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNRN sp REFN srn VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNIN sn INN sin VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNRP sn REFP srp VSS sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * SOURCE DEGENERATION
 * Near an outer threshold one gate on each side sits near 0.43 V and barely conducts,
 * so an offset between the x2 and ladder common modes acts on the other device alone
 * and moved the outer trip points by twice that offset. 16 kOhm per device makes
 * each current nearly linear in its gate voltage, so both gates weigh the offset alike.
-* 5 kOhm only halved the error, and 26 kOhm left some decisions unresolved. 1u x 60u
-* keeps the 16 kOhm at half the mismatch of 0.5u x 30u.
-XRIP sip tail VSS rppd w=1u l=60u b=0
-XRRN srn tail VSS rppd w=1u l=60u b=0
-XRIN sin tail VSS rppd w=1u l=60u b=0
-XRRP srp tail VSS rppd w=1u l=60u b=0
+* 5 kOhm only halved the error, and 26 kOhm left some decisions unresolved.
+XRIP sip tail VSS rppd w=0.5u l=30u b=0
+XRRN srn tail VSS rppd w=0.5u l=30u b=0
+XRIN sin tail VSS rppd w=0.5u l=30u b=0
+XRRP srp tail VSS rppd w=0.5u l=30u b=0
 
 * TAIL SWITCH
 * minimum length, 2u is enough to resolve 1 mV in a few ns
 XMNT tail PC VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * REGENERATION
-* The degenerated pairs give little gain before regeneration, so the latch offset
-* reaches x2 nearly undivided. 8u x 0.5u cuts it to a third of 2u x 0.13u's and
-* slows the decision to about 8 ns at tt, well inside P1.
-XMNXP op on sp VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNXN on op sn VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPXP op on VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPXN on op VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* minimum length for the shortest regeneration time constant
+XMNXP op on sp VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNXN on op sn VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPXP op on VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPXN on op VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PRECHARGE
 * The drains of the input pairs are precharged as well, so no charge from the

@@ -234,15 +234,13 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        of 2.70 mV assumed the worst sign pattern, which random offsets seldom
        take.
      - medium
-     - Input devices 12u x 1u, latch 8u x 0.5u, degeneration 1u x 60u: 4.1 mV
-       of sigma at tt (schematic, 42 trips). The slower decision fell into
-       the dip of x2 as P1D connects int1's resonator capacitors, so PC now
-       follows P1 and leads P1D by 3 to 5 ns. The loop script derives the
-       row's limit from random errors: 4.02 mV of sigma costs 0.5 dB at the
-       90th percentile of 40 draws, and 21 sampled errors of that sigma stay
-       under 11.29 mV nine times in ten. The outer trip points still move by
-       6 to 9 mV at the slow corners and at fast_cold in the trip-point bench,
-       so the row is not met there.
+     - *to come*. The loop script derives the row's limit from random errors:
+       4.02 mV of sigma costs 0.5 dB at the 90th percentile of 40 draws, and 21
+       sampled errors of that sigma stay under 11.29 mV nine times in ten.
+       Input devices 12u x 1u, latch 8u x 0.5u and degeneration 1u x 60u, with
+       PC taken from P1 ahead of P1D, gave 4.1 mV of sigma at tt and met every
+       quantizer row, but their precharge kick pushed x2 to 0.63 to 0.79 V in
+       the whole modulator, so the comparator is unchanged.
      - ``quantizer_trip_mismatch`` (``trip_points``, three samples at every
        corner, listed in ``signoff/pending``); ``quantizer_check`` rows;
        the model's ``sndr`` on the sampled trip points;

@@ -130,6 +130,6 @@ The sdm bench starts the model from the transistors' x1 and x2 at the window and
 
 - Idle-channel noise on the model is 44 to 80 uV at slow_hot over the three samples of the clean-clone CI run at commit c75a0ec, against the 21 uV stretch row. The measured trip points and DAC units leave idle tones in the band, and the stretch row is not met.
 - The SNDR stretch row (78 dB) is not met in any sample of that run. The best gives 77.7 dB and the worst 74.8 dB.
-- The comparator's offset is not trimmed. Its sigma on x2 is 4.1 mV at tt (schematic), and the fixed-seed trip-point row (`quantizer_trip_mismatch`, 11.29 mV) is not met at slow_hot, slow_cold and fast_cold, where the outer trip points carry a systematic shift of 6 to 9 mV. The model takes the trip points that the model bench measures in each sample.
+- The comparator's offset is not trimmed. Its sigma on x2 is about 14 mV (schematic, 84 trips of three samples at four corners), and the fixed-seed trip-point row (`quantizer_trip_mismatch`, 11.29 mV) is not met. The model takes the trip points that the model bench measures in each sample, so the SNDR rows carry this offset.
 - The offset between VCM and the reference midpoint has been run only to +-30 mV, in the quantizer bench.
 - Only int1 is drawn. The other blocks are schematics with estimated wire loads.

@@ -79,4 +79,4 @@ With 7.4 mV of sigma, a trip point lies outside its 20 mV window in quantizer_ch
 - The 4 mV outward error of the outer trip points at tt must be found and cut.
 - The hysteresis test of the note on the output latch has not been repeated.
 
-The comparator now has an 8u x 0.5u latch with larger input pairs, and PC follows P1 (see the note Comparator offset: sizing and the comparator clock).
+Larger latches and input pairs, and PC taken from P1, were tried later (see the note Comparator offset: sizing and the comparator clock). They are not in the comparator.

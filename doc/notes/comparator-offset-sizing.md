@@ -1,6 +1,8 @@
 # Comparator offset: sizing and the comparator clock
 
-The comparator now has 12u x 1u input devices, an 8u x 0.5u latch (NMOS and PMOS) and 1u x 60u degeneration resistors, and PC follows P1 instead of P1D. At tt this brought the offset sigma on x2 from 13.7 to 4.1 mV in the trip-point bench, and every quantizer row stays met. The larger devices alone moved the outer trip points outward by up to 17.5 mV, because a slower decision falls into the dip of x2 that int1's resonator capacitors cause when P1D connects them. Taking PC from P1 puts the decision 3 to 7 ns ahead of P1D.
+A comparator with 12u x 1u input devices, an 8u x 0.5u latch (NMOS and PMOS) and 1u x 60u degeneration resistors, with PC taken from P1 instead of P1D, brought the offset sigma on x2 from 13.7 mV (14.0 mV over three samples at the four corners) to 4.1 mV at tt in the trip-point bench and kept every quantizer row met at every corner. It is not in the circuit. In the whole modulator its kick at the start of P2 pushed x2 over the 0.6 V swing limit, as shown at the end of this note, so the comparator and the clock generator stay as they were and the trip-point row stays open.
+
+The larger devices alone moved the outer trip points outward by up to 17.5 mV, because a slower decision falls into the dip of x2 that int1's resonator capacitors cause when P1D connects them. Taking PC from P1 puts the decision 3 to 7 ns ahead of P1D.
 
 ## Offset against size
 
@@ -8,7 +10,7 @@ Each candidate was run in a copy of the project with only the comparator changed
 
 | Input devices | Latch | Resistors | Offset sigma | Worst of 42 |
 |---|---|---|---|---|
-| 3u x 0.4u | 2u x 0.13u | 0.5u x 30u | 13.7 mV (21 values) | 27.4 mV |
+| 3u x 0.4u | 2u x 0.13u | 0.5u x 30u | 13.7 mV (21 values) | 27.4 mV (three samples) |
 | 3u x 0.4u | 4u x 0.13u | 1u x 60u | 11.4 mV | 25.9 mV |
 | 3u x 0.4u | 4u x 0.4u | 1u x 60u | 9.4 mV | 22.7 mV |
 | 3u x 2u | 4u x 0.4u | 1u x 60u | 9.1 mV | 25.0 mV |
@@ -49,7 +51,7 @@ x2 is final once P2 has fallen, so the comparators need not wait for P1D. PC is 
 | 12u x 1u, latch 8u x 0.5u | slow_cold | 4.0 | 6.5 | 8.56 |
 | 12u x 1u, latch 8u x 0.5u | fast_cold | 6.5 | 17.5 | 8.37 |
 
-The last four rows are the comparator as it now stands (`signoff sim signoff/ricta.toml quantizer_check --samples 0` in a copy of the project with its circuits, schematic, with the breakpoints below at slow_hot, slow_cold and fast_cold). thermometer_errors was 0 in every run. The fast_cold common-mode window is the closest to its 20 mV limit.
+The last four rows are the resized comparator with PC from P1 (`signoff sim signoff/ricta.toml quantizer_check --samples 0` in a copy of the project with its circuits, schematic, with the breakpoints below at slow_hot, slow_cold and fast_cold). thermometer_errors was 0 in every run. The fast_cold common-mode window is the closest to its 20 mV limit.
 
 ## Trip-point row
 
@@ -57,4 +59,12 @@ The last four rows are the comparator as it now stands (`signoff sim signoff/ric
 
 ## Runs that stopped
 
-With PC from P1, quantizer_check at fast_cold stopped twice with 'timestep too small', at 35.6 us at node clk (3u x 0.4u input, 4u x 0.4u latch) and at 49.6 us at node xgen.ckb (12u x 1u input), both on the first step into a CLK edge. This is the family of stops found in the whole-modulator run (see the note on the timestep stop), where the kit's PSP without Newton limiting and ngspice's OSDI retry from the last iterate turn one bad solve into a stop. quantizer_check now carries the same breakpoints before every CLK edge and trtol = 1 as the sdm bench.
+With PC from P1, quantizer_check at fast_cold stopped twice with 'timestep too small', at 35.6 us at node clk (3u x 0.4u input, 4u x 0.4u latch) and at 49.6 us at node xgen.ckb (12u x 1u input), both on the first step into a CLK edge. This is the family of stops found in the whole-modulator run (see the note on the timestep stop), where the kit's PSP without Newton limiting and ngspice's OSDI retry from the last iterate turn one bad solve into a stop. With the same breakpoints before every CLK edge and trtol = 1 as the sdm bench, the 12u x 1u comparator ran through at fast_cold (the table above). The breakpoints went with that comparator and are not in quantizer_check.
+
+## Swing of x2 in the whole modulator
+
+The clean-clone CI run at commit 4949fcc carried the resized comparator and PC from P1 (extracted int1 with mirrored P and N halves). Every row but three passed. int2_swing at 0.5 FS was 0.4933 to 0.6262 V (0.6262 V at fast_cold) and int2_swing_075 at 0.75 FS 0.628 to 0.7875 V at all four corners, against 0.6 V. In the sdm075 run at tt every sample of x2 above 0.6 V fell between 393 and 397 ns after the CLK rise, just after the CLK fall, where PC falls and the comparators precharge, while x2 read 5 ns before each CLK edge peaked at only 0.332 V. The drains of the 12u input devices rise to VDDA through their gate-drain capacitance on the shared x2 lines, a kick ten times that of the 3u x 0.4u devices.
+
+The model's SNDR in that run, on the trip points sampled with the resized comparator, was 77.66 to 79.25 dB over the twelve samples, against 74.79 to 77.68 dB with the present comparator in the run at commit c75a0ec.
+
+A comparator of lower offset therefore needs its input devices isolated from the precharge edge as well (for example a preamplifier, or precharge of the drains through a path that the input gates do not see), and the tap-capacitor cancellation must hold over the corners.
