@@ -23,5 +23,7 @@ set wr_vecnames
 let level_in = 0*time + level
 let sine_in = 0*time + sine_hz
 wrdata sdm.dat clk q0 q1 q2 q3 q4 q5 q6 x1p x1n x2p x2n test i(vdda) i(vrefp) i(vibias) level_in sine_in
+* time points and Newton iterations of the run, for the run-time figures
+rusage all
 .endc
 .end
