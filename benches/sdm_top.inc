@@ -71,11 +71,14 @@ XCQ6 q6 0 cap_cmim w=2.58u l=2.58u
 * - breakpoints 2, 1, 0.7, 0.2 and 0.1 ns before every CLK edge (the corners of the two
 *   pulses below; vpre2 also adds two 10 ns after it), so the step is short when the edge
 *   arrives instead of a 5 to 10 ns step ending on the ramp;
-* - trtol = 1 (default 7), so the truncation-error estimate keeps the steps through the
-*   latch decisions short enough that Newton converges the first time.
+* - trtol = 3 (default 7), so the truncation-error estimate keeps the steps through the
+*   latch decisions short enough that Newton converges the first time. trtol = 1 was the
+*   first setting that ran through; trtol = 3 ran through at the four corners and at DC
+*   and sine inputs with a fifth fewer iterations and the same figures within the
+*   bounds of a chaotic bitstream; trtol = 7 stopped.
 * With them reltol = 1e-3 is enough (the sign-off default 1e-4 took as many points).
 vpre1 pre1 0 pulse(0 1 {tdclk-2n} 1n 0.5n 0.3n {tclk/2})
 rpre1 pre1 0 1meg
 vpre2 pre2 0 pulse(0 1 {tdclk-0.2n} 0.1n 10n 10n {tclk/2})
 rpre2 pre2 0 1meg
-.option reltol=1e-3 trtol=1 abstol=1e-10 vntol=1e-5 itl4=40
+.option reltol=1e-3 trtol=3 abstol=1e-10 vntol=1e-5 itl4=40
