@@ -122,11 +122,13 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        cycle and about 50 minutes a corner, and CI took 66 minutes.
      - high
      - *Open.* The ``sdm`` bench sets its own tolerances (reltol = 1e-3 with
-       trtol = 1, the fix of DR16) and takes 638 to 699 points a cycle, 45 to
+       trtol = 1, the fix of DR16) and took 638 to 699 points a cycle, 45 to
        51 minutes a corner in the clean-clone CI run at commit 40b5a76, where
-       the whole CI took 52 minutes and 344 core-minutes. trtol = 3 would save a
-       quarter of the iterations in a probe; 25 minutes needs the point count
-       of the setting that stops.
+       the whole CI took 52 minutes and 344 core-minutes. With trtol = 3 the
+       sdm runs went through at the four corners and at DC and sine inputs
+       with 463 to 506 points a cycle and a fifth fewer iterations (47 to 53
+       minutes a corner, eight runs side by side on 8 cores); 25 minutes needs
+       the point count of the setting that stops.
      - ``doc/notes/sdm-timestep-stop.md`` (probe and whole-run counts);
        ``sdm_run_time`` in ``signoff/pending``.
    * - DR13
@@ -177,8 +179,8 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        P2 path). The kit's PSP model has no Newton limiting, and ngspice
        restarts a failed OSDI solve from its last iterate, so no smaller step
        recovers. The bench now places breakpoints just before every CLK edge,
-       so the step is short when the edge arrives, and sets trtol = 1, so the
-       latch decisions are taken in steps that converge the first time. On the
+       so the step is short when the edge arrives, and sets trtol = 1 (now 3),
+       so the latch decisions are taken in steps that converge the first time. On the
        extracted int1 a run stopped in the supply ramp, where the comparators
        regenerated at 0.67 V of supply, so the bench holds CLK low until the
        ramp ends, as a power-on reset would.

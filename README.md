@@ -115,7 +115,7 @@ The whole-modulator run used to stop with 'timestep too small' where one Newton 
 regenerative node (the comparator latches, the clock generator's P2 path) failed or was
 rejected. The kit's PSP model has no Newton limiting, and ngspice restarts a failed OSDI solve
 from its last iterate, so no smaller step recovered. The sdm bench now places breakpoints just
-before every CLK edge and sets trtol = 1 with reltol = 1e-3, and every run since has gone
+before every CLK edge and sets trtol = 3 (first 1) with reltol = 1e-3, and every run since has gone
 through, including DC inputs of +-0.75 FS and 0.75 FS sines at fast_cold (`make sdm_inputs`,
 doc/sdm-inputs/) and at tt (doc/notes/sdm-timestep-stop.md).
 

@@ -112,3 +112,22 @@ Where the points fall in a cycle (the whole tt deck at 0.5 FS run directly in ng
 The 688 MOSFETs split into 203 in the comparators, 196 in the two dacdrv, 202 in the two switched-capacitor networks, 62 in clkgen and 25 in the OTAs and bias. Every one is evaluated at every iteration, quiet or not, so the logic costs as much as the loop.
 
 In the clean-clone CI run at commit 40b5a76 (schematic, int2 scaled to 7/9, eight sdm and sdm075 runs side by side on 8 cores) the sdm runs took 47.4, 45.4, 47.7 and 50.6 minutes (tt, slow_hot, slow_cold, fast_cold) with 672, 638, 668 and 699 points a cycle, and the 133-cycle sdm075 runs took 21.4 to 23.6 minutes with 829 to 917 points a cycle. The point count a cycle did not change with the scaling.
+
+## trtol = 3
+
+The probe above showed trtol = 3 saving a quarter of the iterations, so it was run through whole runs. Each run below is `signoff sim signoff/ricta.toml sdm` (extracted int1 with mirrored P and N halves, the rest schematic), eight runs side by side on 8 cores, with the deck printing ngspice's `rusage all`. The first row is the tree at commit fb1cbdf (trtol = 1), the others a copy of it with trtol = 3 alone (the setting of commit 537dfd0). Points a cycle count the accepted time points over the 262.8 clock periods of the deck, the supply ramp included.
+
+| trtol | Corner | Input | Mean error | int1 peak | int2 peak | Start-up | Supply | Test-mode mean | Points a cycle | Iterations | Analysis time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | tt | +0.5 FS | 0.1429 % | 0.4302 V | 0.3449 V | 13.721 mV | 209.93 uA | 1.4286 % | 654 | 740,530 | 61.2 min |
+| 3 | tt | +0.5 FS | 0.0000 % | 0.4318 V | 0.3513 V | 13.861 mV | 209.94 uA | 1.4286 % | 482 | 583,369 | 47.9 min |
+| 3 | slow_hot | +0.5 FS | 0.1429 % | 0.4439 V | 0.3335 V | 12.460 mV | 206.49 uA | 1.4286 % | 463 | 559,562 | 47.3 min |
+| 3 | slow_cold | +0.5 FS | 0.1429 % | 0.4486 V | 0.3348 V | 14.350 mV | 197.67 uA | 1.4286 % | 481 | 593,446 | 49.6 min |
+| 3 | fast_cold | +0.5 FS | 0.1429 % | 0.4110 V | 0.3614 V | 26.250 mV | 214.48 uA | 1.4286 % | 506 | 634,873 | 52.6 min |
+| 3 | tt | -0.75 FS | 0.1429 % | 0.5636 V | 0.4504 V | 15.084 mV | 209.21 uA | 1.4286 % | 480 | 581,040 | 48.1 min |
+| 3 | tt | -0.25 FS | 0.0000 % | 0.2765 V | 0.2297 V | 13.910 mV | 210.39 uA | 1.4286 % | 481 | 582,789 | 48.8 min |
+| 3 | tt | 0.75 FS sine, 10 kHz | (sine) | 0.5657 V | 0.4515 V | 14.500 mV | 209.90 uA | 1.4286 % | 480 | 581,082 | 49.3 min |
+
+Every run went through and every sdm row was met. At tt the two settings agree within the bounds we set for a chaotic bitstream: the mean within one code step of the window (0.1429 %), the int1 peak within 0.4 %, the int2 peak within 1.9 %, the supply within 0.01 % and the start-up within 1.0 %. trtol = 3 took 21 % fewer iterations and 26 % fewer accepted points at tt; the analysis time fell by 22 %, though the trtol = 1 run had the machine more to itself in its last minutes. About 3.6 iterations a time point (accepted and rejected) stayed as before, and 23 % of the points were still rejected.
+
+The sdm benches (sdm and sdm075, which share `benches/sdm_top.inc`) now set trtol = 3. That is still about twice the 25 minutes a corner we aim at, which stays in `signoff/pending`.
