@@ -131,3 +131,5 @@ The probe above showed trtol = 3 saving a quarter of the iterations, so it was r
 Every run went through and every sdm row was met. At tt the two settings agree within the bounds we set for a chaotic bitstream: the mean within one code step of the window (0.1429 %), the int1 peak within 0.4 %, the int2 peak within 1.9 %, the supply within 0.01 % and the start-up within 1.0 %. trtol = 3 took 21 % fewer iterations and 26 % fewer accepted points at tt; the analysis time fell by 22 %, though the trtol = 1 run had the machine more to itself in its last minutes. About 3.6 iterations a time point (accepted and rejected) stayed as before, and 23 % of the points were still rejected.
 
 The sdm benches (sdm and sdm075, which share `benches/sdm_top.inc`) now set trtol = 3. That is still about twice the 25 minutes a corner we aim at, which stays in `signoff/pending`.
+
+`make -j2 sdm_inputs SDM_JOBS=6` at commit 537dfd0 (trtol = 3, extracted int1 with mirrored P and N halves, twelve runs side by side on 8 cores, the last two beside a whole CI run) ran DC inputs of -0.75 and -0.25 FS and a 0.75 FS sine of 10 kHz at the four corners. All twelve went through and every row was met: mean error at most 0.1429 % at the DC inputs, int1 peak at most 0.5755 V (slow_cold, -0.75 FS), int2 peak at most 0.4807 V (fast_cold, sine), start-up at most 26.817 mV (fast_cold, -0.25 FS), supply 196.68 to 214.88 uA and model_agreement at most 0.2857 % (doc/sdm-inputs/dc.txt and sine.txt).
