@@ -31,22 +31,22 @@ netlists at the same corner and mismatch draw. Rows still open are listed in `si
 | Row | Limit | Least | tt | Greatest | Where judged | Source |
 |---|---|---|---|---|---|---|
 | ota1_gain | at least 60 dB | 63.92 | 67.99 | 71.72 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int1_settling | at most 300 ns | 77.02 | 104.9 | 130 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota1_pm_dm | at least 55 deg | 63.38 | 66.91 | 71.38 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota1_pm_cm | at least 55 deg | 117.5 | 118.3 | 121.5 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota2_pm_dm | at least 55 deg | 69.61 | 72.09 | 75.13 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota2_pm_cm | at least 55 deg | 119.6 | 120.8 | 123.4 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| input_noise | at most 30 uV | 21.71 | 24.79 | 26.26 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int1_settling | at most 300 ns | 78.16 | 104.5 | 127.9 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota1_pm_dm | at least 55 deg | 64.32 | 67.75 | 72.19 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota1_pm_cm | at least 55 deg | 116.3 | 117.2 | 120.4 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota2_pm_dm | at least 55 deg | 70.06 | 72.48 | 75.49 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota2_pm_cm | at least 55 deg | 119.9 | 121.2 | 123.8 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| input_noise | at most 30 uV | 21.53 | 24.56 | 26.03 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | dc_mean_typical | at most 1 % | 0 | 0 | 0 | tt | extracted int1 |
 | dc_mean | at most 1 % | 0 | 0 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int1_swing | at most 0.6 V | 0.419 | 0.4298 | 0.4382 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int2_swing | at most 0.6 V | 0.3204 | 0.3309 | 0.3565 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| supply_current | at most 460 uA | 210.2 | 210.2 | 210.2 | tt | extracted int1 |
-| model_agreement | at most 1 % | 0 | 0.2857 | 0.2857 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| startup | at most 30 mV | 8.597 | 11.27 | 25.52 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| sndr | at least 72 dB | 74.79 | 76.14 / 75.65 / 75.89 | 77.68 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
-| sndr_stretch (stretch) | at least 78 dB | 74.79 | 76.14 / 75.65 / 75.89 | 77.68 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
-| idle_noise_stretch (stretch) | at most 21 uV | 44.34 | - | 80.38 | slow_hot (3 samples) | model |
+| int1_swing | at most 0.6 V | 0.411 | 0.4318 | 0.4486 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int2_swing | at most 0.6 V | 0.3335 | 0.3513 | 0.3614 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| supply_current | at most 460 uA | 209.9 | 209.9 | 209.9 | tt | extracted int1 |
+| model_agreement | at most 1 % | 0 | 0.1429 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| startup | at most 30 mV | 12.46 | 13.86 | 26.25 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| sndr | at least 72 dB | 75.57 | 76.89 / 76.42 / 78.05 | 78.75 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
+| sndr_stretch (stretch) | at least 78 dB | 75.57 | 76.89 / 76.42 / 78.05 | 78.75 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
+| idle_noise_stretch (stretch) | at most 21 uV | 47.38 | - | 59.63 | slow_hot (3 samples) | model |
 | logic_failures | at most 0 count | 0 | 0 | 0 | tt | RTL and flow |
 | logic_normal_checks | at least 1 count | 39 | 39 | 39 | tt | RTL and flow |
 | logic_test_checks | at least 1 count | 16 | 16 | 16 | tt | RTL and flow |
@@ -54,36 +54,38 @@ netlists at the same corner and mismatch draw. Rows still open are listed in `si
 | flow_setup_slack | at least 0 ns | 290.5 | 290.5 | 290.5 | tt | RTL and flow |
 | flow_hold_slack | at least 0 ns | 0.1243 | 0.1243 | 0.1243 | tt | RTL and flow |
 | flow_violations | at most 0 count | 0 | 0 | 0 | tt | RTL and flow |
+| test_mode_mean | at most 5 % | 1.429 | 1.429 | 1.429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| dc_mean_075 | at most 1 % | 0.1429 | 0.1429 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int1_swing_075 | at most 0.6 V | 0.5516 | 0.5564 | 0.5701 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int2_swing_075 | at most 0.6 V | 0.4273 | 0.4394 | 0.4715 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| quantizer_threshold | at most 20 mV | 0.5 | 0.5 | 2 | tt, slow_hot, slow_cold, fast_cold | schematic |
+| quantizer_threshold_cm | at most 20 mV | 2 | 6.5 | 9.5 | tt, slow_hot, slow_cold, fast_cold | schematic |
+| quantizer_thermometer | at most 0 count | 0 | 0 | 0 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | switch_input | at most 5 kOhm | 1.371 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_test | at most 5 kOhm | 0.5242 | 1.182 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_x1 | at most 5 kOhm | 1.276 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_x2 | at most 5 kOhm | 1.276 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_cmfb_out | at most 5 kOhm | 1.276 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_vcm | at most 5 kOhm | 0.5418 | 1.236 | 3.921 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| test_mode_mean | at most 5 % | 0 | 0 | 1.429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| dc_mean_075 | at most 1 % | 0.1429 | 0.1429 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int1_swing_075 | at most 0.6 V | 0.5534 | 0.5534 | 0.576 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int2_swing_075 | at most 0.6 V | 0.4343 | 0.4343 | 0.4638 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota1_offset_mismatch | at most 1.73 mV | 0.08785 | 0.09472 / 0.3823 / 0.6721 | 0.7053 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
-| int1_cm_mismatch | at most 51.8 mV | 0.3841 | 0.3841 / 4.563 / 4.063 | 5.457 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
+| ota1_offset_mismatch | at most 1.73 mV | 0.4105 | 0.5982 / 0.4489 / 0.476 | 0.6046 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
+| int1_cm_mismatch | at most 51.8 mV | 2.617 | 4.618 / 7.327 / 5.385 | 8.827 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
+| quantizer_trip_mismatch | at most 11.29 mV | 14.89 | 17.92 / 25.54 / 27.39 | 32.47 | tt, slow_hot, slow_cold, fast_cold (12 samples) | schematic |
 | clock_gap | at least 3 ns, at most 10 ns | 3.47 | 4.807 | 7.461 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | clock_p1d_delay | at least 2 ns | 3.265 | 4.503 | 6.966 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | clock_p2d_delay | at least 2 ns | 3.31 | 4.548 | 7.013 | tt, slow_hot, slow_cold, fast_cold | schematic |
-| quantizer_threshold | at most 20 mV | 0.5 | 0.5 | 2 | tt, slow_hot, slow_cold, fast_cold | schematic |
-| quantizer_threshold_cm | at most 20 mV | 2 | 6.5 | 9.5 | tt, slow_hot, slow_cold, fast_cold | schematic |
-| quantizer_thermometer | at most 0 count | 0 | 0 | 0 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | dacdrv_overlap | at most 0 count | 0 | 0 | 0 | tt, slow_hot, slow_cold, fast_cold | schematic |
 
-Generated by tools/datasheet_table.py from the clean-clone CI run at commit c75a0ec.
+Generated by tools/datasheet_table.py from the clean-clone CI run at commit 7445af0.
 
 <!-- end generated -->
 
 The figures of every corner are in `build/signoff/ricta/spec/table.md` after a run. The
 model's SNDR at 0.75 FS clears 72 dB in every sample at every corner, and the model and the
-transistors agree on the 200-cycle mean at 0.5 FS within 0.29 % of full scale. The stretch
-rows are not met: SNDR is 74.8 to 77.7 dB against 78 dB, and the idle-channel noise at
-slow_hot is 44 to 80 uV against 21 uV, because the measured trip points and DAC units of each
-draw leave idle tones in the band. The comparator's offset (DR20) is the next repair. The
+transistors agree on the 200-cycle mean at 0.5 FS within 0.15 % of full scale. The stretch
+rows are not met: SNDR is 75.6 to 78.8 dB against 78 dB (3 of 12 samples reach it), and the
+idle-channel noise at slow_hot is 47 to 60 uV against 21 uV, because the measured trip points
+and DAC units of each draw leave idle tones in the band. The trip-point row is open: the
+comparator's offset (DR20) is the next repair. The
 datasheet (doc/datasheet.md) has the pins, the operating conditions, the supply current, the
 area and the curves. The model is described in doc/model.md and the controller in
 doc/controller.md.
@@ -135,6 +137,17 @@ from `build/merged/`, Magic's extraction with each device's fingers merged back 
 instance by `tools/merge_fingers.py` (ota1 has 128 PSP instances as extracted, 11 merged). In a
 30-cycle probe of the sdm deck at tt the merged netlist took 5 % longer than the schematic and
 Magic's own 23 % longer (doc/notes/int1-extracted-in-loop.md).
+
+The clean-clone `.ci/run` at commit 7445af0 (empty HOME) passed: `signoff run
+signoff/ricta.toml` ended SIGNOFF OPEN with 41 of 42 spec items met, the open one being the
+trip-point row in `signoff/pending`, and the three planted faults caught; `signoff/int1.toml`
+ended SIGNOFF PASS. It took 89.2 minutes and 557 core-minutes (33,308 s user and 126 s
+system) on 8 cores, but `make sdm_inputs` ran beside it (six sdm runs for its first hour, two
+until its 79th minute), so these are not the figures of a quiet machine. Its sdm runs (trtol =
+3) took 72 to 76 minutes a corner with the same Newton iterations as the trtol = 3 runs of
+doc/notes/sdm-timestep-stop.md, which took 47 to 53 minutes eight side by side. The last
+whole run on an otherwise quiet machine, at commit 4949fcc (trtol = 1), took 74.5 minutes and
+551 core-minutes, with sdm runs of 57 to 61 minutes.
 
 In the clean-clone `.ci/run` at commit c75a0ec (empty HOME, nothing else running) every spec
 row passed at every corner in 82 minutes of signoff's spec group, and the whole run took 92.6

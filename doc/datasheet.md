@@ -43,22 +43,22 @@ Every row of the specification and the project's own rows, each at every corner 
 | Row | Limit | Least | tt | Greatest | Where judged | Source |
 |---|---|---|---|---|---|---|
 | ota1_gain | at least 60 dB | 63.92 | 67.99 | 71.72 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int1_settling | at most 300 ns | 77.02 | 104.9 | 130 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota1_pm_dm | at least 55 deg | 63.38 | 66.91 | 71.38 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota1_pm_cm | at least 55 deg | 117.5 | 118.3 | 121.5 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota2_pm_dm | at least 55 deg | 69.61 | 72.09 | 75.13 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota2_pm_cm | at least 55 deg | 119.6 | 120.8 | 123.4 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| input_noise | at most 30 uV | 21.71 | 24.79 | 26.26 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int1_settling | at most 300 ns | 78.16 | 104.5 | 127.9 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota1_pm_dm | at least 55 deg | 64.32 | 67.75 | 72.19 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota1_pm_cm | at least 55 deg | 116.3 | 117.2 | 120.4 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota2_pm_dm | at least 55 deg | 70.06 | 72.48 | 75.49 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota2_pm_cm | at least 55 deg | 119.9 | 121.2 | 123.8 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| input_noise | at most 30 uV | 21.53 | 24.56 | 26.03 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | dc_mean_typical | at most 1 % | 0 | 0 | 0 | tt | extracted int1 |
 | dc_mean | at most 1 % | 0 | 0 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int1_swing | at most 0.6 V | 0.419 | 0.4298 | 0.4382 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int2_swing | at most 0.6 V | 0.3204 | 0.3309 | 0.3565 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| supply_current | at most 460 uA | 210.2 | 210.2 | 210.2 | tt | extracted int1 |
-| model_agreement | at most 1 % | 0 | 0.2857 | 0.2857 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| startup | at most 30 mV | 8.597 | 11.27 | 25.52 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| sndr | at least 72 dB | 74.79 | 76.14 / 75.65 / 75.89 | 77.68 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
-| sndr_stretch (stretch) | at least 78 dB | 74.79 | 76.14 / 75.65 / 75.89 | 77.68 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
-| idle_noise_stretch (stretch) | at most 21 uV | 44.34 | - | 80.38 | slow_hot (3 samples) | model |
+| int1_swing | at most 0.6 V | 0.411 | 0.4318 | 0.4486 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int2_swing | at most 0.6 V | 0.3335 | 0.3513 | 0.3614 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| supply_current | at most 460 uA | 209.9 | 209.9 | 209.9 | tt | extracted int1 |
+| model_agreement | at most 1 % | 0 | 0.1429 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| startup | at most 30 mV | 12.46 | 13.86 | 26.25 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| sndr | at least 72 dB | 75.57 | 76.89 / 76.42 / 78.05 | 78.75 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
+| sndr_stretch (stretch) | at least 78 dB | 75.57 | 76.89 / 76.42 / 78.05 | 78.75 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
+| idle_noise_stretch (stretch) | at most 21 uV | 47.38 | - | 59.63 | slow_hot (3 samples) | model |
 | logic_failures | at most 0 count | 0 | 0 | 0 | tt | RTL and flow |
 | logic_normal_checks | at least 1 count | 39 | 39 | 39 | tt | RTL and flow |
 | logic_test_checks | at least 1 count | 16 | 16 | 16 | tt | RTL and flow |
@@ -66,33 +66,34 @@ Every row of the specification and the project's own rows, each at every corner 
 | flow_setup_slack | at least 0 ns | 290.5 | 290.5 | 290.5 | tt | RTL and flow |
 | flow_hold_slack | at least 0 ns | 0.1243 | 0.1243 | 0.1243 | tt | RTL and flow |
 | flow_violations | at most 0 count | 0 | 0 | 0 | tt | RTL and flow |
+| test_mode_mean | at most 5 % | 1.429 | 1.429 | 1.429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| dc_mean_075 | at most 1 % | 0.1429 | 0.1429 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int1_swing_075 | at most 0.6 V | 0.5516 | 0.5564 | 0.5701 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int2_swing_075 | at most 0.6 V | 0.4273 | 0.4394 | 0.4715 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| quantizer_threshold | at most 20 mV | 0.5 | 0.5 | 2 | tt, slow_hot, slow_cold, fast_cold | schematic |
+| quantizer_threshold_cm | at most 20 mV | 2 | 6.5 | 9.5 | tt, slow_hot, slow_cold, fast_cold | schematic |
+| quantizer_thermometer | at most 0 count | 0 | 0 | 0 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | switch_input | at most 5 kOhm | 1.371 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_test | at most 5 kOhm | 0.5242 | 1.182 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_x1 | at most 5 kOhm | 1.276 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_x2 | at most 5 kOhm | 1.276 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_cmfb_out | at most 5 kOhm | 1.276 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_vcm | at most 5 kOhm | 0.5418 | 1.236 | 3.921 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| test_mode_mean | at most 5 % | 0 | 0 | 1.429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| dc_mean_075 | at most 1 % | 0.1429 | 0.1429 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int1_swing_075 | at most 0.6 V | 0.5534 | 0.5534 | 0.576 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int2_swing_075 | at most 0.6 V | 0.4343 | 0.4343 | 0.4638 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota1_offset_mismatch | at most 1.73 mV | 0.08785 | 0.09472 / 0.3823 / 0.6721 | 0.7053 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
-| int1_cm_mismatch | at most 51.8 mV | 0.3841 | 0.3841 / 4.563 / 4.063 | 5.457 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
+| ota1_offset_mismatch | at most 1.73 mV | 0.4105 | 0.5982 / 0.4489 / 0.476 | 0.6046 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
+| int1_cm_mismatch | at most 51.8 mV | 2.617 | 4.618 / 7.327 / 5.385 | 8.827 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
+| quantizer_trip_mismatch | at most 11.29 mV | 14.89 | 17.92 / 25.54 / 27.39 | 32.47 | tt, slow_hot, slow_cold, fast_cold (12 samples) | schematic |
 | clock_gap | at least 3 ns, at most 10 ns | 3.47 | 4.807 | 7.461 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | clock_p1d_delay | at least 2 ns | 3.265 | 4.503 | 6.966 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | clock_p2d_delay | at least 2 ns | 3.31 | 4.548 | 7.013 | tt, slow_hot, slow_cold, fast_cold | schematic |
-| quantizer_threshold | at most 20 mV | 0.5 | 0.5 | 2 | tt, slow_hot, slow_cold, fast_cold | schematic |
-| quantizer_threshold_cm | at most 20 mV | 2 | 6.5 | 9.5 | tt, slow_hot, slow_cold, fast_cold | schematic |
-| quantizer_thermometer | at most 0 count | 0 | 0 | 0 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | dacdrv_overlap | at most 0 count | 0 | 0 | 0 | tt, slow_hot, slow_cold, fast_cold | schematic |
 
-Generated by tools/datasheet_table.py from the clean-clone CI run at commit c75a0ec.
+Generated by tools/datasheet_table.py from the clean-clone CI run at commit 7445af0.
 
 <!-- end generated -->
 
 ## Supply current
 
-The analog supply current, VDDA with the IBIAS and VREFP currents, is 210.2 uA at tt over the 200-cycle window at 0.5 FS, against the specification's 460 uA. At the other corners it is 206.7 uA (slow_hot), 197.9 uA (slow_cold) and 214.8 uA (fast_cold). These are extracted figures from the sdm bench of the clean-clone CI run at commit 34cf2b5. About 147 uA of it is ota1 (the ota1_ac bench at tt, 146.6 uA).
+The analog supply current, VDDA with the IBIAS and VREFP currents, is 209.9 uA at tt over the 200-cycle window at 0.5 FS, against the specification's 460 uA. At the other corners it is 206.5 uA (slow_hot), 197.7 uA (slow_cold) and 214.5 uA (fast_cold). These come from the sdm bench of the clean-clone CI run at commit 7445af0 (extracted int1, the other blocks schematic). About 147 uA of it is ota1 (the ota1_ac bench at tt, 146.6 uA).
 
 ## Area
 
@@ -124,12 +125,12 @@ One read-out of `ricta_ctrl` with a window of four cycles, from an Icarus run of
 
 ## Model against transistors
 
-The sdm bench starts the model from the transistors' x1 and x2 at the window and runs the same 200 cycles at 0.5 FS. The bitstream means agree within 0.29 % of full scale at every corner (0.29, 0.14, 0, 0.14 % at tt, slow_hot, slow_cold, fast_cold, clean-clone CI run at commit 34cf2b5), against the 1 % row. One code step of the window mean is 0.14 %.
+The sdm bench starts the model from the transistors' x1 and x2 at the window and runs the same 200 cycles at 0.5 FS. The bitstream means agree within 0.15 % of full scale at every corner (0.14, 0.14, 0, 0.14 % at tt, slow_hot, slow_cold, fast_cold, clean-clone CI run at commit 7445af0), against the 1 % row. One code step of the window mean is 0.14 %.
 
 ## What is not covered
 
-- Idle-channel noise on the model is 44 to 80 uV at slow_hot over the three samples of the clean-clone CI run at commit c75a0ec, against the 21 uV stretch row. The measured trip points and DAC units leave idle tones in the band, and the stretch row is not met.
-- The SNDR stretch row (78 dB) is not met in any sample of that run. The best gives 77.7 dB and the worst 74.8 dB.
+- Idle-channel noise on the model is 47 to 60 uV at slow_hot over the three samples of the clean-clone CI run at commit 7445af0, against the 21 uV stretch row. The measured trip points and DAC units leave idle tones in the band, and the stretch row is not met.
+- The SNDR stretch row (78 dB) is met in 3 of the 12 samples of that run. The best gives 78.75 dB and the worst 75.57 dB.
 - The comparator's offset is not trimmed. Its sigma on x2 is about 14 mV (schematic, 84 trips of three samples at four corners), and the fixed-seed trip-point row (`quantizer_trip_mismatch`, 11.29 mV) is not met. The model takes the trip points that the model bench measures in each sample, so the SNDR rows carry this offset.
 - The offset between VCM and the reference midpoint has been run only to +-30 mV, in the quantizer bench.
 - Only int1 is drawn. The other blocks are schematics with estimated wire loads.
