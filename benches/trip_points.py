@@ -27,7 +27,9 @@ HALVINGS = 10
 
 # TIMING
 PERIOD_NS = 781.25
-CLOCK_START_NS = 300.0                        # CLK held low through the 200 ns supply ramp
+# CLK is held low through the 200 ns supply ramp and 400 ns more: the preamplifier's
+# outputs settle with about 30 ns, and at 300 ns a 2 mV residue of start-up remained.
+CLOCK_START_NS = 600.0
 DECISIONS = 1                                 # a second decision moved no trip by more than a code at tt
 READ_AFTER_NS = 100.0                         # Q is read this long after the last CLK rise
 

@@ -29,7 +29,9 @@ XRP1 VREFP TOPP VSS rppd w=2u l=43.5u b=0
 * devices, so both sides are pulled alike when a tap (two comparator gates) carries
 * 2/7 of the 0.45 pF on an x2 line (seven gates). With 1 pF the tap barely moved
 * and the trip points followed the x2 kickback alone. Recovery through the ladder
-* takes about 2 ns.
+* takes about 2 ns. That balance was for comparators whose input pairs switched; the
+* present ones have a static preamplifier, whose latch kick reaches x2 and the taps only
+* through the preamplifier's gate-drain capacitance. The capacitors were kept, not re-sized.
 XC1 TAP1 VSS cap_cmim w=9.26u l=9.26u
 XC2 TAP2 VSS cap_cmim w=9.26u l=9.26u
 XC3 TAP3 VSS cap_cmim w=9.26u l=9.26u

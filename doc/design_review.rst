@@ -236,17 +236,24 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        of 2.70 mV assumed the worst sign pattern, which random offsets seldom
        take.
      - medium
-     - *to come*. The loop script derives the row's limit from random errors:
-       4.02 mV of sigma costs 0.5 dB at the 90th percentile of 40 draws, and 21
-       sampled errors of that sigma stay under 11.29 mV nine times in ten.
-       Input devices 12u x 1u, latch 8u x 0.5u and degeneration 1u x 60u, with
-       PC taken from P1 ahead of P1D, gave 4.1 mV of sigma at tt and met every
-       quantizer row, but their precharge kick pushed x2 to 0.63 to 0.79 V in
-       the whole modulator, so the comparator is unchanged.
+     - The loop script derives the row's limit from random errors: 4.02 mV of
+       sigma costs 0.5 dB at the 90th percentile of 40 draws, and 21 sampled
+       errors of that sigma stay under 11.29 mV nine times in ten. Larger
+       dynamic input pairs (12u x 1u, 4.1 mV of sigma at tt) put x2 over
+       0.6 V with their precharge kick in the whole modulator. The comparator
+       now has a static preamplifier: each of the four 3u x 8u input devices is
+       a follower into its own 100 kOhm, the signal and reference devices of a
+       side share a 146 kOhm load (gain 0.81 to 0.91), and an undegenerated
+       StrongARM latch with 20u x 1u inputs follows. About 60 uA for the seven.
+       Trip errors are 2.93 mV rms over 84 trips at the four corners, and the
+       worst is 6.20 mV (slow_hot); schematic, run on the tree before it was
+       committed. The trip-point bench starts CLK at 600 ns so the preamplifier
+       has settled.
      - ``quantizer_trip_mismatch`` (``trip_points``, three samples at every
-       corner, listed in ``signoff/pending``); ``quantizer_check`` rows;
-       the model's ``sndr`` on the sampled trip points;
-       ``tests/test_loop.py``; ``doc/notes/comparator-offset-sizing.md``.
+       corner); ``quantizer_check`` rows; ``int2_swing_075`` and
+       ``int2_swing`` for the kick on x2; the model's ``sndr`` on the sampled
+       trip points; ``tests/test_loop.py``;
+       ``doc/notes/comparator-offset-sizing.md``.
    * - DR21
      - The N rows of the drawn int1_sc were turned in place rather than about the
        array centre, and all trunks shared one bank in alphabetical order. OUTP

@@ -1,6 +1,6 @@
 # Comparator offset: sizing and the comparator clock
 
-A comparator with 12u x 1u input devices, an 8u x 0.5u latch (NMOS and PMOS) and 1u x 60u degeneration resistors, with PC taken from P1 instead of P1D, brought the offset sigma on x2 from 13.7 mV (14.0 mV over three samples at the four corners) to 4.1 mV at tt in the trip-point bench and kept every quantizer row met at every corner. It is not in the circuit. In the whole modulator its kick at the start of P2 pushed x2 over the 0.6 V swing limit, as shown at the end of this note, so the comparator and the clock generator stay as they were and the trip-point row stays open.
+A comparator with 12u x 1u input devices, an 8u x 0.5u latch (NMOS and PMOS) and 1u x 60u degeneration resistors, with PC taken from P1 instead of P1D, brought the offset sigma on x2 from 13.7 mV (14.0 mV over three samples at the four corners) to 4.1 mV at tt in the trip-point bench and kept every quantizer row met at every corner. It did not go into the circuit: in the whole modulator its kick at the start of P2 pushed x2 over the 0.6 V swing limit, as shown further down. The comparator now has a static, resistively loaded dual-pair preamplifier ahead of an undegenerated StrongARM latch (the last section), with PC from P1D as before. Its offset sigma is 2.84 mV over 84 trips of three samples at the four corners.
 
 The larger devices alone moved the outer trip points outward by up to 17.5 mV, because a slower decision falls into the dip of x2 that int1's resonator capacitors cause when P1D connects them. Taking PC from P1 puts the decision 3 to 7 ns ahead of P1D.
 
@@ -68,3 +68,41 @@ The clean-clone CI run at commit 4949fcc carried the resized comparator and PC f
 The model's SNDR in that run, on the trip points sampled with the resized comparator, was 77.66 to 79.25 dB over the twelve samples, against 74.79 to 77.68 dB with the present comparator in the run at commit c75a0ec.
 
 A comparator of lower offset therefore needs its input devices isolated from the precharge edge as well (for example a preamplifier, or precharge of the drains through a path that the input gates do not see), and the tap-capacitor cancellation must hold over the corners.
+
+## The preamplifier
+
+The four input devices now sit in a static preamplifier. Each is a follower into its own resistor to VSS, and the signal and reference devices of each side share a resistor load, so dp - dn crosses zero where INP - INN = REFP - REFN. The preamplifier never switches, so the x2 lines see no tail edge. The latch's kick lands on dp and dn, and reaches x2 only through the gate-drain capacitance of a static device. The latch that follows sees almost no input at the trip point, so it needs no degeneration.
+
+With degeneration the gain cannot be high. Each device must stay linear over the 0.27 V that its gate differs from its twin's at the outer thresholds, so its resistor must drop more than that. The load carries the current of two devices and has about 0.5 V of room. So the gain is about V_load / (2 (V_degeneration + n kT/q)), and it comes out below 1. Long, narrow input devices have a higher VGS and need a smaller degeneration drop. That took the gain from 0.54 (12u x 1u) to 0.86 at tt (3u x 8u).
+
+Candidates at tt, each the same three mismatch samples, 21 trip errors (schematic, `signoff sim signoff/ricta.toml trip_points --corner tt --samples 3` in copies of the project with only the comparator changed). The degeneration is 100 kOhm and the loads 146 kOhm, except in the first row (150 and 105 kOhm). The first six rows ran with the bench's clock starting at 300 ns. That left up to 2 mV of the preamplifier's start-up in some decisions, so those rows are less exact than the last three.
+
+| Input devices | Resistor width | Latch input | Regeneration | rms error | Worst |
+|---|---|---|---|---|---|
+| 12u x 1u | 1u | 20u x 1u | 4u x 0.4u | 5.86 mV | 12.74 mV |
+| 2u x 6u | 1u | 20u x 1u | 4u x 0.4u | 4.13 mV | 6.88 mV |
+| 2u x 6u | 1u | 20u x 1u | 8u x 0.5u | 3.77 mV | 6.59 mV |
+| 2u x 6u | 1u | 40u x 1u | 4u x 0.4u | 3.88 mV | 6.69 mV |
+| 2u x 6u | 2u | 20u x 1u | 8u x 0.5u | 3.53 mV | 6.59 mV |
+| 3u x 8u | 2u | 20u x 1u | 8u x 0.5u | 3.03 mV | 6.40 mV |
+| 2u x 6u | 1u | 20u x 1u | 8u x 0.5u | 3.76 mV | 6.69 mV (600 ns) |
+| 3u x 8u | 1u | 20u x 1u | 8u x 0.5u | 3.96 mV | 6.98 mV (600 ns) |
+| 3u x 8u | 2u | 20u x 1u | 8u x 0.5u | 2.85 mV | 5.03 mV (600 ns) |
+| 3u x 8u | 1u degeneration, 2u loads | 20u x 1u | 8u x 0.5u | 2.94 mV | 5.42 mV (600 ns) |
+| 3u x 8u | 1.5u | 20u x 1u | 8u x 0.5u | 3.02 mV | 5.32 mV (600 ns) |
+| 3u x 8u | 2u, 50 and 73 kOhm at twice the current | 20u x 1u | 8u x 0.5u | 3.42 mV | 6.88 mV (600 ns) |
+
+In the first candidate, runs with the mismatch of only one group switched on (`mm_ok=0` on the rest, the ladder's mismatch kept) gave these errors:
+- the preamplifier devices: 2.16 mV rms
+- the resistors: 2.12 mV rms
+- the latch: 3.64 mV rms
+
+The kit's resistor mismatch has a width term. Over 30 instances, rppd of 1u x 384u spread by 0.10 % and 2u x 768u by 0.04 %. The loads count most, because their error reaches x2 divided by the gain. So the circuit has 2u loads and 1u degeneration: 2.94 mV rms against 2.85 mV with every resistor 2u wide, for 43 % less resistor area. The seven comparators' 42 resistors are about 42,100 um2 of device area.
+
+The trip-point bench held CLK low until 300 ns, 100 ns after the supply ramp. At a fixed input, the preamplifier's outputs still moved by 2 mV after that, because they settle with about 30 ns. A sample whose outputs had not settled gave +9.6, +9.6 and -9.6 mV on comparators 1, 2 and 6, against 6.2, 7.0 and -6.1 mV with a later start. The bench now starts CLK at 600 ns, and a sample takes 42 to 58 s.
+
+The circuit (3u x 8u, 1u degeneration, 2u loads), at every corner:
+- trip_points with three samples: worst trips of 5.23, 4.54 and 5.42 mV (tt), 6.20, 5.03 and 5.62 (slow_hot), 5.23, 4.64 and 4.35 (slow_cold), and 4.83, 4.15 and 5.13 mV (fast_cold), against 11.29 mV. The rms error is 2.76 to 3.24 mV a corner and 2.93 mV over all 84 trips, and the mean error is within 0.07 mV of zero at every corner, so no systematic shift remains. Each sample took 42 to 58 s.
+- quantizer_check at nominal matching, run with the 2u degeneration resistors (the same resistances): threshold_error_mv 2.0 / 2.0 / 0.5 / 0.5, threshold_cm_error_mv 2.0 / 2.0 / 6.5 / 4.0 (tt / slow_hot / slow_cold / fast_cold), and no thermometer errors, about 12 minutes a corner.
+
+These figures come from the schematic, run on this tree before it was committed.
