@@ -101,11 +101,11 @@ The analog supply current, VDDA with the IBIAS and VREFP currents, is 209.9 uA a
 |---|---|---|
 | ota1 | 28,600 | drawn, `signoff run signoff/int1.toml` |
 | int1_sc (sampling, DAC and integrating capacitors, switches, CMFB) | 144,730 | drawn, `signoff run signoff/int1.toml` |
-| ota2, int2_sc, 7 comparators, ladder with its reference decoupling, bias, clkgen, 2 dacdrv | 145,199 | estimated |
+| ota2, int2_sc, 7 comparators, ladder with its reference decoupling, bias, clkgen, 2 dacdrv | 382,998 | estimated |
 | ricta_ctrl | 42,302 (17,317 of cells) | routed die of the stock OpenROAD flow, `logic_flow` bench |
-| total | 360,831 | |
+| total | 598,630 | |
 
-The undrawn blocks are estimated by `tools/area_estimate.py` from their devices: the gate area of each MOS with 0.6 um of diffusion on each side, each MIM with 1.2 um of margin and each resistor with 1 um of head at each end, times the ratio of drawn area to the same device area in the drawn int1 (5.48). The ladder's two 10 pF reference decoupling capacitors make about 77,000 um2 of the estimate. No other block has been drawn, so the estimate carries the drawn int1's share of routing, dummies and wells.
+The undrawn blocks are estimated by `tools/area_estimate.py` from their devices: the gate area of each MOS with 0.6 um of diffusion on each side, each MIM with 1.2 um of margin and each resistor with 1 um of head at each end, times the ratio of drawn area to the same device area in the drawn int1 (5.48). The ladder's two 10 pF reference decoupling capacitors make about 77,000 um2 of the estimate, and the seven comparators 242,372 um2, most of it the 42 rppd resistors of their preamplifiers (about 42,100 um2 before the factor), which are wide and long for matching. No other block has been drawn, so the estimate carries the drawn int1's share of routing, dummies and wells.
 
 ## Curves
 
