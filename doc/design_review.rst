@@ -246,9 +246,12 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        side share a 146 kOhm load (gain 0.81 to 0.91), and an undegenerated
        StrongARM latch with 20u x 1u inputs follows. About 60 uA for the seven.
        Trip errors are 2.93 mV rms over 84 trips at the four corners, and the
-       worst is 6.20 mV (slow_hot); schematic, run on the tree before it was
-       committed. The trip-point bench starts CLK at 600 ns so the preamplifier
-       has settled.
+       worst is 6.20 mV (slow_hot). The trip-point bench starts CLK at 600 ns,
+       so the preamplifier has settled. In the clean-clone CI run at commit
+       0b77e73 (schematic comparator) every row passed. int2_swing_075 was
+       0.381 to 0.411 V, and the model's SNDR was 77.90 to 79.08 dB, against
+       75.57 to 78.75 dB before. The supply at tt was 270.6 uA, and ota2's
+       phase margin 62.3 deg at worst with the preamplifiers' gates on x2.
      - ``quantizer_trip_mismatch`` (``trip_points``, three samples at every
        corner); ``quantizer_check`` rows; ``int2_swing_075`` and
        ``int2_swing`` for the kick on x2; the model's ``sndr`` on the sampled

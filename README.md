@@ -34,19 +34,19 @@ netlists at the same corner and mismatch draw. Rows still open are listed in `si
 | int1_settling | at most 300 ns | 78.16 | 104.5 | 127.9 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | ota1_pm_dm | at least 55 deg | 64.32 | 67.75 | 72.19 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | ota1_pm_cm | at least 55 deg | 116.3 | 117.2 | 120.4 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota2_pm_dm | at least 55 deg | 70.06 | 72.48 | 75.49 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota2_pm_cm | at least 55 deg | 119.9 | 121.2 | 123.8 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota2_pm_dm | at least 55 deg | 62.33 | 65.41 | 68.87 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota2_pm_cm | at least 55 deg | 113.9 | 114.8 | 117.6 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | input_noise | at most 30 uV | 21.53 | 24.56 | 26.03 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | dc_mean_typical | at most 1 % | 0 | 0 | 0 | tt | extracted int1 |
 | dc_mean | at most 1 % | 0 | 0 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int1_swing | at most 0.6 V | 0.411 | 0.4318 | 0.4486 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int2_swing | at most 0.6 V | 0.3335 | 0.3513 | 0.3614 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| supply_current | at most 460 uA | 209.9 | 209.9 | 209.9 | tt | extracted int1 |
+| int1_swing | at most 0.6 V | 0.5188 | 0.53 | 0.5322 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int2_swing | at most 0.6 V | 0.318 | 0.3304 | 0.331 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| supply_current | at most 460 uA | 270.6 | 270.6 | 270.6 | tt | extracted int1 |
 | model_agreement | at most 1 % | 0 | 0.1429 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| startup | at most 30 mV | 12.46 | 13.86 | 26.25 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| sndr | at least 72 dB | 75.57 | 76.89 / 76.42 / 78.05 | 78.75 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
-| sndr_stretch (stretch) | at least 78 dB | 75.57 | 76.89 / 76.42 / 78.05 | 78.75 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
-| idle_noise_stretch (stretch) | at most 21 uV | 47.38 | - | 59.63 | slow_hot (3 samples) | model |
+| startup | at most 30 mV | 12.51 | 13.89 | 27.41 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| sndr | at least 72 dB | 77.9 | 78.54 / 78.64 / 78.36 | 79.08 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
+| sndr_stretch (stretch) | at least 78 dB | 77.9 | 78.54 / 78.64 / 78.36 | 79.08 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
+| idle_noise_stretch (stretch) | at most 21 uV | 43.29 | - | 53.45 | slow_hot (3 samples) | model |
 | logic_failures | at most 0 count | 0 | 0 | 0 | tt | RTL and flow |
 | logic_normal_checks | at least 1 count | 39 | 39 | 39 | tt | RTL and flow |
 | logic_test_checks | at least 1 count | 16 | 16 | 16 | tt | RTL and flow |
@@ -55,11 +55,11 @@ netlists at the same corner and mismatch draw. Rows still open are listed in `si
 | flow_hold_slack | at least 0 ns | 0.1243 | 0.1243 | 0.1243 | tt | RTL and flow |
 | flow_violations | at most 0 count | 0 | 0 | 0 | tt | RTL and flow |
 | test_mode_mean | at most 5 % | 1.429 | 1.429 | 1.429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| dc_mean_075 | at most 1 % | 0.1429 | 0.1429 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int1_swing_075 | at most 0.6 V | 0.5516 | 0.5564 | 0.5701 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int2_swing_075 | at most 0.6 V | 0.4273 | 0.4394 | 0.4715 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| quantizer_threshold | at most 20 mV | 0.5 | 0.5 | 2 | tt, slow_hot, slow_cold, fast_cold | schematic |
-| quantizer_threshold_cm | at most 20 mV | 2 | 6.5 | 9.5 | tt, slow_hot, slow_cold, fast_cold | schematic |
+| dc_mean_075 | at most 1 % | 0.1429 | 0.1429 | 0.4286 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int1_swing_075 | at most 0.6 V | 0.5529 | 0.5666 | 0.5672 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int2_swing_075 | at most 0.6 V | 0.3807 | 0.4114 | 0.4114 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| quantizer_threshold | at most 20 mV | 0.5036 | 2.005 | 2.013 | tt, slow_hot, slow_cold, fast_cold | schematic |
+| quantizer_threshold_cm | at most 20 mV | 2.005 | 2.005 | 6.5 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | quantizer_thermometer | at most 0 count | 0 | 0 | 0 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | switch_input | at most 5 kOhm | 1.371 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_test | at most 5 kOhm | 0.5242 | 1.182 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
@@ -68,26 +68,26 @@ netlists at the same corner and mismatch draw. Rows still open are listed in `si
 | switch_cmfb_out | at most 5 kOhm | 1.276 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_vcm | at most 5 kOhm | 0.5418 | 1.236 | 3.921 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | ota1_offset_mismatch | at most 1.73 mV | 0.4105 | 0.5982 / 0.4489 / 0.476 | 0.6046 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
-| int1_cm_mismatch | at most 51.8 mV | 2.617 | 4.618 / 7.327 / 5.385 | 8.827 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
-| quantizer_trip_mismatch | at most 11.29 mV | 14.89 | 17.92 / 25.54 / 27.39 | 32.47 | tt, slow_hot, slow_cold, fast_cold (12 samples) | schematic |
+| int1_cm_mismatch | at most 51.8 mV | 3.844 | 5.742 / 6.18 / 6.557 | 8.049 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
+| quantizer_trip_mismatch | at most 11.29 mV | 4.15 | 5.225 / 4.541 / 5.42 | 6.201 | tt, slow_hot, slow_cold, fast_cold (12 samples) | schematic |
 | clock_gap | at least 3 ns, at most 10 ns | 3.47 | 4.807 | 7.461 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | clock_p1d_delay | at least 2 ns | 3.265 | 4.503 | 6.966 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | clock_p2d_delay | at least 2 ns | 3.31 | 4.548 | 7.013 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | dacdrv_overlap | at most 0 count | 0 | 0 | 0 | tt, slow_hot, slow_cold, fast_cold | schematic |
 
-Generated by tools/datasheet_table.py from the clean-clone CI run at commit 7445af0.
+Generated by tools/datasheet_table.py from the clean-clone CI run at commit 0b77e73.
 
 <!-- end generated -->
 
 The figures of every corner are in `build/signoff/ricta/spec/table.md` after a run. In the
-clean-clone CI run at commit 7445af0 the model's SNDR at 0.75 FS (real-number model on the
-parameters measured at each corner and draw) clears 72 dB in every sample at every corner, and the model and the
-transistors (extracted int1, the other blocks schematic) agree on the 200-cycle mean at
-0.5 FS within 0.15 % of full scale. The stretch
-rows are not met: SNDR is 75.6 to 78.8 dB against 78 dB (3 of 12 samples reach it), and the
-idle-channel noise at slow_hot is 47 to 60 uV against 21 uV, because the measured trip points
-and DAC units of each draw leave idle tones in the band. The trip-point row is open: the
-comparator's offset (DR20) is the next repair. The
+clean-clone CI run at commit 0b77e73 the model's SNDR at 0.75 FS (real-number model on the
+parameters and trip points measured at each corner and draw) clears 72 dB in every sample at
+every corner, and the model and the transistors (extracted int1, the other blocks schematic)
+agree on the 200-cycle mean at 0.5 FS within 0.15 % of full scale. The SNDR stretch row
+(78 dB) is met in 11 of 12 samples (77.9 to 79.1 dB). The idle-channel noise stretch row is
+not met: 43 to 53 uV at slow_hot against 21 uV, because the measured trip points and DAC units
+of each draw leave idle tones in the band. The comparator's trip errors, 2.9 mV rms with a
+static preamplifier (DR20), are 4.2 to 6.2 mV at worst against the 11.29 mV row. The
 datasheet (doc/datasheet.md) has the pins, the operating conditions, the supply current, the
 area and the curves. The model is described in doc/model.md and the controller in
 doc/controller.md.
@@ -142,16 +142,14 @@ instance by `tools/merge_fingers.py` (ota1 has 128 PSP instances as extracted, 1
 30-cycle probe of the sdm deck at tt the merged netlist took 5 % longer than the schematic and
 Magic's own 23 % longer (doc/notes/int1-extracted-in-loop.md).
 
-The clean-clone `.ci/run` at commit 7445af0 (empty HOME) passed: `signoff run
-signoff/ricta.toml` ended SIGNOFF OPEN with 41 of 42 spec items met, the open one being the
-trip-point row in `signoff/pending`, and the three planted faults caught; `signoff/int1.toml`
-ended SIGNOFF PASS. It took 89.2 minutes and 557 core-minutes (33,308 s user and 126 s
-system) on 8 cores, but `make sdm_inputs` ran beside it (six sdm runs for its first hour, two
-until its 79th minute), so these are not the figures of a quiet machine. Its sdm runs (trtol =
-3) took 72 to 76 minutes a corner with the same Newton iterations as the trtol = 3 runs of
-doc/notes/sdm-timestep-stop.md, which took 47 to 53 minutes eight side by side. The last
-whole run on an otherwise quiet machine, at commit 4949fcc (trtol = 1), took 74.5 minutes and
-551 core-minutes, with sdm runs of 57 to 61 minutes.
+The clean-clone `.ci/run` at commit 0b77e73 (empty HOME, nothing else running) passed:
+`signoff run signoff/ricta.toml` ended SIGNOFF PASS with 42 of 42 spec items met in 3,333 s
+and the three planted faults caught in 502 s, and `signoff/int1.toml` ended SIGNOFF PASS. It
+took 65.9 minutes and 474 core-minutes (28,371 s user and 101 s system) on 8 cores. Its sdm
+runs (trtol = 3) took 49 to 54 minutes a corner at 472 to 515 points a cycle, and its sdm075
+runs 21 to 23 minutes. The run at commit 7445af0 took 89.2 minutes and 557 core-minutes with
+`make sdm_inputs` running beside it, and the last quiet run before, at commit 4949fcc (trtol
+= 1), 74.5 minutes and 551 core-minutes.
 
 In the clean-clone `.ci/run` at commit c75a0ec (empty HOME, nothing else running) every spec
 row passed at every corner in 82 minutes of signoff's spec group, and the whole run took 92.6

@@ -208,3 +208,31 @@ This section is the output of `python3 benches/crossings.py --report-only` (gene
 | quantizer_thermometer | fast_slow_rc | met on the schematic | 0 count (at most 0) at fast_slow_rc |
 
 Problems reported by the script: none.
+
+## The comparator with its preamplifier
+
+The comparator with the static dual-pair preamplifier (commit 5d02188) was run again at the three crossings that are not sign-off corners, with `python3 benches/crossings.py --bench quantizer_check --crossing fast_hot_low --crossing slow_fast_rc --crossing fast_slow_rc` on the tree of that commit before it was committed. At slow_cold, a sign-off corner, quantizer_check gave threshold_error_mv 0.5 and threshold_cm_error_mv 6.5 in the clean-clone CI run at commit 0b77e73. The other benches were not rerun, because only the comparator changed. The widest common-mode window is now 9.5 mV at fast_hot_low. The old comparator's widest was 13 mV at slow_fast_rc, where the new one gives 6.5 mV.
+
+### quantizer_check with the preamplifier comparator
+
+| Figure | fast_hot_low | slow_fast_rc | fast_slow_rc |
+|---|---|---|---|
+| thermometer_errors | 0 | 0 | 0 |
+| threshold_error_mv | 2.039 | 0.5006 | 2.028 |
+| overdrive_mv | 0.9999 | 0.5 | 0.9998 |
+| threshold_cm_error_mv | 9.519 | 6.5 | 4.012 |
+| resolve_ns | 1.39 | 1.33 | 1.19 |
+
+| Row | Crossing | Status | Figure |
+|---|---|---|---|
+| quantizer_threshold | fast_hot_low | met on the schematic | 2.03858 mV (at most 20) at fast_hot_low |
+| quantizer_threshold_cm | fast_hot_low | met on the schematic | 9.51851 mV (at most 20) at fast_hot_low |
+| quantizer_thermometer | fast_hot_low | met on the schematic | 0 count (at most 0) at fast_hot_low |
+| quantizer_threshold | slow_fast_rc | met on the schematic | 0.500587 mV (at most 20) at slow_fast_rc |
+| quantizer_threshold_cm | slow_fast_rc | met on the schematic | 6.50039 mV (at most 20) at slow_fast_rc |
+| quantizer_thermometer | slow_fast_rc | met on the schematic | 0 count (at most 0) at slow_fast_rc |
+| quantizer_threshold | fast_slow_rc | met on the schematic | 2.02781 mV (at most 20) at fast_slow_rc |
+| quantizer_threshold_cm | fast_slow_rc | met on the schematic | 4.01181 mV (at most 20) at fast_slow_rc |
+| quantizer_thermometer | fast_slow_rc | met on the schematic | 0 count (at most 0) at fast_slow_rc |
+
+Problems reported by the script: none.

@@ -46,19 +46,19 @@ Every row of the specification and the project's own rows, each at every corner 
 | int1_settling | at most 300 ns | 78.16 | 104.5 | 127.9 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | ota1_pm_dm | at least 55 deg | 64.32 | 67.75 | 72.19 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | ota1_pm_cm | at least 55 deg | 116.3 | 117.2 | 120.4 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota2_pm_dm | at least 55 deg | 70.06 | 72.48 | 75.49 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| ota2_pm_cm | at least 55 deg | 119.9 | 121.2 | 123.8 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota2_pm_dm | at least 55 deg | 62.33 | 65.41 | 68.87 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| ota2_pm_cm | at least 55 deg | 113.9 | 114.8 | 117.6 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | input_noise | at most 30 uV | 21.53 | 24.56 | 26.03 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | dc_mean_typical | at most 1 % | 0 | 0 | 0 | tt | extracted int1 |
 | dc_mean | at most 1 % | 0 | 0 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int1_swing | at most 0.6 V | 0.411 | 0.4318 | 0.4486 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int2_swing | at most 0.6 V | 0.3335 | 0.3513 | 0.3614 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| supply_current | at most 460 uA | 209.9 | 209.9 | 209.9 | tt | extracted int1 |
+| int1_swing | at most 0.6 V | 0.5188 | 0.53 | 0.5322 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int2_swing | at most 0.6 V | 0.318 | 0.3304 | 0.331 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| supply_current | at most 460 uA | 270.6 | 270.6 | 270.6 | tt | extracted int1 |
 | model_agreement | at most 1 % | 0 | 0.1429 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| startup | at most 30 mV | 12.46 | 13.86 | 26.25 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| sndr | at least 72 dB | 75.57 | 76.89 / 76.42 / 78.05 | 78.75 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
-| sndr_stretch (stretch) | at least 78 dB | 75.57 | 76.89 / 76.42 / 78.05 | 78.75 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
-| idle_noise_stretch (stretch) | at most 21 uV | 47.38 | - | 59.63 | slow_hot (3 samples) | model |
+| startup | at most 30 mV | 12.51 | 13.89 | 27.41 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| sndr | at least 72 dB | 77.9 | 78.54 / 78.64 / 78.36 | 79.08 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
+| sndr_stretch (stretch) | at least 78 dB | 77.9 | 78.54 / 78.64 / 78.36 | 79.08 | tt, slow_hot, slow_cold, fast_cold (12 samples) | model |
+| idle_noise_stretch (stretch) | at most 21 uV | 43.29 | - | 53.45 | slow_hot (3 samples) | model |
 | logic_failures | at most 0 count | 0 | 0 | 0 | tt | RTL and flow |
 | logic_normal_checks | at least 1 count | 39 | 39 | 39 | tt | RTL and flow |
 | logic_test_checks | at least 1 count | 16 | 16 | 16 | tt | RTL and flow |
@@ -67,11 +67,11 @@ Every row of the specification and the project's own rows, each at every corner 
 | flow_hold_slack | at least 0 ns | 0.1243 | 0.1243 | 0.1243 | tt | RTL and flow |
 | flow_violations | at most 0 count | 0 | 0 | 0 | tt | RTL and flow |
 | test_mode_mean | at most 5 % | 1.429 | 1.429 | 1.429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| dc_mean_075 | at most 1 % | 0.1429 | 0.1429 | 0.1429 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int1_swing_075 | at most 0.6 V | 0.5516 | 0.5564 | 0.5701 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| int2_swing_075 | at most 0.6 V | 0.4273 | 0.4394 | 0.4715 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
-| quantizer_threshold | at most 20 mV | 0.5 | 0.5 | 2 | tt, slow_hot, slow_cold, fast_cold | schematic |
-| quantizer_threshold_cm | at most 20 mV | 2 | 6.5 | 9.5 | tt, slow_hot, slow_cold, fast_cold | schematic |
+| dc_mean_075 | at most 1 % | 0.1429 | 0.1429 | 0.4286 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int1_swing_075 | at most 0.6 V | 0.5529 | 0.5666 | 0.5672 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| int2_swing_075 | at most 0.6 V | 0.3807 | 0.4114 | 0.4114 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
+| quantizer_threshold | at most 20 mV | 0.5036 | 2.005 | 2.013 | tt, slow_hot, slow_cold, fast_cold | schematic |
+| quantizer_threshold_cm | at most 20 mV | 2.005 | 2.005 | 6.5 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | quantizer_thermometer | at most 0 count | 0 | 0 | 0 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | switch_input | at most 5 kOhm | 1.371 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_test | at most 5 kOhm | 0.5242 | 1.182 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
@@ -80,20 +80,20 @@ Every row of the specification and the project's own rows, each at every corner 
 | switch_cmfb_out | at most 5 kOhm | 1.276 | 2.027 | 3.92 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | switch_vcm | at most 5 kOhm | 0.5418 | 1.236 | 3.921 | tt, slow_hot, slow_cold, fast_cold | extracted int1 |
 | ota1_offset_mismatch | at most 1.73 mV | 0.4105 | 0.5982 / 0.4489 / 0.476 | 0.6046 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
-| int1_cm_mismatch | at most 51.8 mV | 2.617 | 4.618 / 7.327 / 5.385 | 8.827 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
-| quantizer_trip_mismatch | at most 11.29 mV | 14.89 | 17.92 / 25.54 / 27.39 | 32.47 | tt, slow_hot, slow_cold, fast_cold (12 samples) | schematic |
+| int1_cm_mismatch | at most 51.8 mV | 3.844 | 5.742 / 6.18 / 6.557 | 8.049 | tt, slow_hot, slow_cold, fast_cold (12 samples) | extracted int1 |
+| quantizer_trip_mismatch | at most 11.29 mV | 4.15 | 5.225 / 4.541 / 5.42 | 6.201 | tt, slow_hot, slow_cold, fast_cold (12 samples) | schematic |
 | clock_gap | at least 3 ns, at most 10 ns | 3.47 | 4.807 | 7.461 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | clock_p1d_delay | at least 2 ns | 3.265 | 4.503 | 6.966 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | clock_p2d_delay | at least 2 ns | 3.31 | 4.548 | 7.013 | tt, slow_hot, slow_cold, fast_cold | schematic |
 | dacdrv_overlap | at most 0 count | 0 | 0 | 0 | tt, slow_hot, slow_cold, fast_cold | schematic |
 
-Generated by tools/datasheet_table.py from the clean-clone CI run at commit 7445af0.
+Generated by tools/datasheet_table.py from the clean-clone CI run at commit 0b77e73.
 
 <!-- end generated -->
 
 ## Supply current
 
-The analog supply current, VDDA with the IBIAS and VREFP currents, is 209.9 uA at tt over the 200-cycle window at 0.5 FS, against the specification's 460 uA. At the other corners it is 206.5 uA (slow_hot), 197.7 uA (slow_cold) and 214.5 uA (fast_cold). These come from the sdm bench of the clean-clone CI run at commit 7445af0 (extracted int1, the other blocks schematic). About 147 uA of it is ota1 (the ota1_ac bench at tt, 146.6 uA).
+The analog supply current, VDDA with the IBIAS and VREFP currents, is 270.6 uA at tt over the 200-cycle window at 0.5 FS, against the specification's 460 uA. At the other corners it is 257.5 uA (slow_hot), 246.3 uA (slow_cold) and 287.7 uA (fast_cold). These come from the sdm bench of the clean-clone CI run at commit 0b77e73 (extracted int1, the other blocks schematic). About 147 uA of it is ota1 (the ota1_ac bench at tt, 146.6 uA). That is 60.7 uA more at tt than in the run at commit 7445af0. The comparators' new static preamplifiers are the only change, at about 2 uA for each of their 28 input devices.
 
 ## Area
 
@@ -125,12 +125,12 @@ One read-out of `ricta_ctrl` with a window of four cycles, from an Icarus run of
 
 ## Model against transistors
 
-The sdm bench starts the model from the transistors' x1 and x2 at the window and runs the same 200 cycles at 0.5 FS. The bitstream means agree within 0.15 % of full scale at every corner (0.14, 0.14, 0, 0.14 % at tt, slow_hot, slow_cold, fast_cold, clean-clone CI run at commit 7445af0), against the 1 % row. One code step of the window mean is 0.14 %.
+The sdm bench starts the model from the transistors' x1 and x2 at the window and runs the same 200 cycles at 0.5 FS. The bitstream means agree within 0.15 % of full scale at every corner (0.14, 0.14, 0, 0 % at tt, slow_hot, slow_cold, fast_cold, clean-clone CI run at commit 0b77e73), against the 1 % row. One code step of the window mean is 0.14 %.
 
 ## What is not covered
 
-- Idle-channel noise on the model is 47 to 60 uV at slow_hot over the three samples of the clean-clone CI run at commit 7445af0, against the 21 uV stretch row. The measured trip points and DAC units leave idle tones in the band, and the stretch row is not met.
-- The SNDR stretch row (78 dB) is met in 3 of the 12 samples of that run. The best gives 78.75 dB and the worst 75.57 dB.
-- The comparator's offset is not trimmed. Its sigma on x2 is about 14 mV (schematic, 84 trips of three samples at four corners), and the fixed-seed trip-point row (`quantizer_trip_mismatch`, 11.29 mV) is not met. The model takes the trip points that the model bench measures in each sample, so the SNDR rows carry this offset.
+- Idle-channel noise on the model is 43 to 53 uV at slow_hot over the three samples of the clean-clone CI run at commit 0b77e73, against the 21 uV stretch row. The measured trip points and DAC units leave idle tones in the band, and the stretch row is not met.
+- The SNDR stretch row (78 dB) is met in 11 of the 12 samples of that run. The best gives 79.08 dB and the worst 77.90 dB (slow_hot sample 3).
+- The comparator's offset is not trimmed. Its trip errors on x2 are 2.93 mV rms (schematic, 84 trips of three samples at four corners), and the worst, 6.20 mV at slow_hot, meets the fixed-seed trip-point row (`quantizer_trip_mismatch`, 11.29 mV). Three samples a corner bound the spread only roughly. The model takes the trip points that the model bench measures in each sample, so the SNDR rows carry this offset.
 - The offset between VCM and the reference midpoint has been run only to +-30 mV, in the quantizer bench.
 - Only int1 is drawn. The other blocks are schematics with estimated wire loads.

@@ -105,4 +105,13 @@ The circuit (3u x 8u, 1u degeneration, 2u loads), at every corner:
 - trip_points with three samples: worst trips of 5.23, 4.54 and 5.42 mV (tt), 6.20, 5.03 and 5.62 (slow_hot), 5.23, 4.64 and 4.35 (slow_cold), and 4.83, 4.15 and 5.13 mV (fast_cold), against 11.29 mV. The rms error is 2.76 to 3.24 mV a corner and 2.93 mV over all 84 trips, and the mean error is within 0.07 mV of zero at every corner, so no systematic shift remains. Each sample took 42 to 58 s.
 - quantizer_check at nominal matching, run with the 2u degeneration resistors (the same resistances): threshold_error_mv 2.0 / 2.0 / 0.5 / 0.5, threshold_cm_error_mv 2.0 / 2.0 / 6.5 / 4.0 (tt / slow_hot / slow_cold / fast_cold), and no thermometer errors, about 12 minutes a corner.
 
-These figures come from the schematic, run on this tree before it was committed.
+These figures come from the schematic, run on this tree before it was committed. The clean-clone CI run at commit 0b77e73 gave the same trip errors (the samples have fixed seeds), and quantizer_check on the committed circuit gave threshold_error_mv 2.0 / 2.0 / 0.5 / 0.5 and threshold_cm_error_mv 2.0 / 2.0 / 6.5 / 4.0.
+
+## The modulator with the new comparator
+
+In the clean-clone CI run at commit 0b77e73, every row passed at every corner (extracted int1, the other blocks schematic):
+- int2_swing_075 was 0.381 to 0.411 V, against 0.427 to 0.472 V with the old comparator in the run at commit 7445af0. int2_swing was 0.318 to 0.331 V. The kick that had put x2 over 0.6 V is gone.
+- The model's SNDR at 0.75 FS, on each sample's measured trip points, was 77.90 to 79.08 dB over the twelve samples, against 75.57 to 78.75 dB. The 78 dB stretch row is met in 11 of 12.
+- The supply current at tt rose from 209.9 to 270.6 uA with the preamplifiers.
+- The preamplifier's gates load x2. ota2's phase margin fell from 70.1 to 75.5 deg to 62.3 to 68.9 deg (62.3 at fast_cold, against 55).
+- int1_swing at 0.5 FS rose from 0.41 to 0.45 V to 0.52 to 0.53 V. At tt the peak is a transient in the first nanoseconds of P2 after the loop has taken code 7. That code did not occur in the 200 window cycles of the old run, and occurred 3 times in the new one. x1 at the end of each phase peaks at 0.356 V, against 0.357 V before (read from the sdm waveforms of both CI runs at tt).

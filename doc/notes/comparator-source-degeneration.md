@@ -85,4 +85,6 @@ The middle comparator carries no systematic error, yet it tripped 9.5 mV and mor
 
 ## Open items
 
-- The comparator offset must be cut (see the note on comparator offset under mismatch). The 20 mV windows are also too narrow for a mismatch run, which then prints no figure.
+- The comparator offset has since been cut to 2.93 mV rms by a static preamplifier (see the note on comparator offset). The mismatch run is the trip-point bench, which finds each trip point by bisection, so the 20 mV windows of this bench no longer limit it.
+
+The comparator has since been given a static preamplifier (see the note on comparator offset). Each of its input devices is a follower into its own 100 kOhm to VSS, for the same reason as the 16 kOhm here. The table above is from the run it names, on the comparator of that run.
