@@ -155,6 +155,9 @@ name a part that is not built yet; each of them also stands in ``signoff/pending
        the outer threshold again at -30 and +30 mV of common mode. The worst
        trip error over that range is 6.5 to 17.5 mV across the corners, and
        the resonator charge no longer moves the outer trip points outward.
+       With the preamplifier of DR20 each input device is a follower into
+       its own 100 kOhm to VSS for the same reason, and the window is 2.0 to
+       6.5 mV (clean-clone CI run at commit 0b77e73).
      - Project row ``quantizer_threshold_cm`` (at most 20 mV, every corner);
        ``doc/notes/comparator-source-degeneration.md``.
    * - DR15
