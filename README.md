@@ -123,12 +123,13 @@ rejected. The kit's PSP model has no Newton limiting, and ngspice restarts a fai
 from its last iterate, so no smaller step recovered. The sdm bench now places breakpoints just
 before every CLK edge and sets trtol = 3 (first 1) with reltol = 1e-3, and every run since has gone
 through, including DC inputs of +-0.75 FS and 0.75 FS sines at fast_cold and at tt
-(doc/notes/sdm-timestep-stop.md). `make sdm_inputs` at commit 537dfd0 (trtol = 3, extracted
-int1 with mirrored P and N halves) ran DC inputs of -0.75 and -0.25 FS and a 0.75 FS sine of
-10 kHz at the four corners; all 12 runs went through and every sdm row was met, with int1
-peaks of at most 0.5755 V, int2 peaks of at most 0.4807 V and start-up of at most 26.817 mV
-(records in doc/sdm-inputs/; the sine record exits 1 only because agreement_pct is printed at
-DC inputs alone).
+(doc/notes/sdm-timestep-stop.md). `make sdm_inputs` at commit 45d9cf5 (trtol = 3, extracted
+int1, the comparator with its preamplifier) ran DC inputs of -0.75 and -0.25 FS and a 0.75 FS
+sine of 10 kHz at the four corners; all 12 runs went through and every sdm row was met, with
+int1 peaks of at most 0.5713 V, int2 peaks of at most 0.4069 V, start-up of at most 27.866 mV
+and model_agreement at most 0.4286 % (records in doc/sdm-inputs/; the sine record exits 1 only
+because agreement_pct is printed at DC inputs alone, and its mean error against the sine's
+window mean is at most 0.9301 %).
 
 With seven Ci2 units int2 peaked at 0.61 to 0.65 V at 0.75 FS, over the 0.6 V limit, so Ci2
 now has nine units and x2 is 7/9 as large with the same noise transfer function (design

@@ -132,4 +132,4 @@ Every run went through and every sdm row was met. At tt the two settings agree w
 
 The sdm benches (sdm and sdm075, which share `benches/sdm_top.inc`) now set trtol = 3. That is still about twice the 25 minutes a corner we aim at, which stays in `signoff/pending`.
 
-`make -j2 sdm_inputs SDM_JOBS=6` at commit 537dfd0 (trtol = 3, extracted int1 with mirrored P and N halves, twelve runs side by side on 8 cores, the last two beside a whole CI run) ran DC inputs of -0.75 and -0.25 FS and a 0.75 FS sine of 10 kHz at the four corners. All twelve went through and every row was met: mean error at most 0.1429 % at the DC inputs, int1 peak at most 0.5755 V (slow_cold, -0.75 FS), int2 peak at most 0.4807 V (fast_cold, sine), start-up at most 26.817 mV (fast_cold, -0.25 FS), supply 196.68 to 214.88 uA and model_agreement at most 0.2857 % (doc/sdm-inputs/dc.txt and sine.txt).
+`make -j2 sdm_inputs SDM_JOBS=6` at commit 537dfd0 (trtol = 3, extracted int1 with mirrored P and N halves, twelve runs side by side on 8 cores, the last two beside a whole CI run) ran DC inputs of -0.75 and -0.25 FS and a 0.75 FS sine of 10 kHz at the four corners. All twelve went through and every row was met: mean error at most 0.1429 % at the DC inputs, int1 peak at most 0.5755 V (slow_cold, -0.75 FS), int2 peak at most 0.4807 V (fast_cold, sine), start-up at most 26.817 mV (fast_cold, -0.25 FS), supply 196.68 to 214.88 uA and model_agreement at most 0.2857 % (that run's records). The same target at commit 45d9cf5, with the comparator's static preamplifier, went through as well and met every row: int1 peak at most 0.5713 V (slow_cold, -0.75 FS), int2 peak at most 0.4069 V (slow_hot, -0.75 FS), start-up at most 27.866 mV (fast_cold, -0.25 FS), supply 245.26 to 288.1 uA and model_agreement at most 0.4286 % (doc/sdm-inputs/dc.txt and sine.txt). The two fast_cold DC runs, alone on the machine at the end, took about 50 minutes each.
