@@ -42,7 +42,7 @@ XMNT tail PC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u p
 
 * REGENERATION
 * 8u x 0.5u: with 4u x 0.4u the trip errors at tt were 4.1 against 3.8 mV rms (2u x 6u
-* preamplifier devices and 1u resistors, both runs).
+* preamplifier devices, 1u resistors, the trip bench's clock then starting at 300 ns).
 XMNXP op on sp VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNXN on op sn VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPXP op on VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
