@@ -86,8 +86,8 @@ every corner, and the model and the transistors (extracted int1, the other block
 agree on the 200-cycle mean at 0.5 FS within 0.15 % of full scale. The SNDR stretch row
 (78 dB) is met in 11 of 12 samples (77.9 to 79.1 dB). The idle-channel noise stretch row is
 not met: 43 to 53 uV at slow_hot against 21 uV, because the measured trip points and DAC units
-of each draw leave idle tones in the band. The comparator's trip errors, 2.9 mV rms with a
-static preamplifier (DR20), are 4.2 to 6.2 mV at worst against the 11.29 mV row. The
+of each draw leave idle tones in the band. The comparator's trip errors (schematic), 2.9 mV rms
+with a static preamplifier (DR20), are 4.2 to 6.2 mV at worst against the 11.29 mV row. The
 datasheet (doc/datasheet.md) has the pins, the operating conditions, the supply current, the
 area and the curves. The model is described in doc/model.md and the controller in
 doc/controller.md.
